@@ -1,0 +1,31 @@
+* Etamir match: two outputs of the mirror tree against a bench reference
+
+* The core's OTA holds node A at VREF while a bench source sinks exactly
+* 20 uA from it, so the tree mirrors a known current.
+VAVDD AVDD 0 {vdd}
+VEN   EN   0 {vdd}
+VENB  ENB  0 0
+VREFS REFS 0 0.5
+RREF  REFS VREF 1k
+CREF  VREF 0 10p
+IREF  A    0 20u
+XOTA AVDD 0 A VREF GL EN ENB etamir_ota
+XMIR AVDD 0 GL A IOUT0 IOUT1 IOUT2 IOUT3 EN ENB etamir_mirror
+RO0 IOUT0 O0 100
+RO1 IOUT1 O1 100
+RO2 IOUT2 O2 100
+RO3 IOUT3 O3 100
+VO0 O0 0 0.5
+VO1 O1 0 0.5
+VO2 O2 0 0.5
+VO3 O3 0 0.5
+
+.control
+op
+let delta = 200 * (i(VO1) - i(VO2)) / (i(VO1) + i(VO2))
+let out_delta_pct = delta[0]
+echo "out_delta_pct = $&out_delta_pct"
+let iout1_ua = 1e6 * i(VO1)
+echo "iout1_ua = $&iout1_ua"
+.endc
+.end

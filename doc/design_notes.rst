@@ -1,0 +1,68 @@
+.. ===========================================================================
+.. design_notes.rst    Design failures met, with cause and fix
+.. ===========================================================================
+
+=====================
+Etamir design notes
+=====================
+
+1 Design failures
+=================
+
+Each failure below was met while the blocks were designed, with its cause and its fix. Block runs were made in ngspice on the kit's typical, slow and fast models at the corners of the sign-off configuration.
+
+1.1 Clock generator
+-------------------
+
+**Gaps too short.** The first delay stages (0.5 um, small load) gave non-overlap gaps of 0.6 to 1.5 ns against 2 to 5 ns. Lengthening them to 0.7 um with a 1.5 um NMOS gate load, and holding phi2 low for four stages after phi1 falls, gave 2.1 to 4.6 ns.
+
+**Slow stages distort phi1.** At 1.2 um and 2 um loads the rise and fall delays of the chain no longer matched, and phi1 came out 0.7 ns short at slow_cold. The 0.7 um stages keep phi1 within 0.14 ns of the CLK high time at every corner.
+
+**Power-down leakage.** With 0.15 um PMOS the clock generator drew 1.36 uA at ff, 1.98 V, 105 C with PD_N low, more than the whole 1 uA limit. At 0.15 um the kit's PMOS leaks about 0.1 uA per um there. Every PMOS in the clock generator and in the array's bit drivers is now 0.35 um or longer, and the clock generator draws 0.3 nA.
+
+1.2 Error amplifier
+-------------------
+
+**Mirror ratio 15 instead of 40.** The narrow-width threshold shift between 1 um and 40 um devices broke the bias ratios. Every mirror is now built of equal-width units.
+
+**Pole-zero pair at the crossover.** With 2.5 pF of Miller capacitance, the degenerated load node of the first stage was high impedance and put a pole-zero pair at 130 to 200 kHz. A 6 pF Miller capacitor, 3.2 times the stage current and lower load resistors move it to about 1 MHz.
+
+**Input device in triode at fast_hot.** The load node sat at 0.725 V, above VREF plus the lvt threshold. A wider load with its degeneration cut to 0.45 MOhm fixed it.
+
+**Gain collapse at fast_hot.** The boost mirror leaked 1.5 nA into the first-stage output and the replica acted as a feedback conductance, so the gain fell to 36 dB and the offset rose to 10 mV. A 50 nA bleed on the boost node and a series arming switch fixed it.
+
+**Model bin fault.** W = 0.42 um devices with L of 8 um or more stop ngspice at ss (Pclm not positive). Every such device is at least 0.6 um wide.
+
+**Bias start-up stuck at slow_cold.** The kick device tied pbias to nbias at 0.51 V, and the kick collapsed at release by charge sharing. Kicking pbias to VSS through a weak device, precharging the kick node in power-down and grounding the pull-up stack's gates fixed it.
+
+**Slow bias start.** Large gate load on the bias lines took 3 us. A short output-stage PMOS and a smaller bias-core NMOS bring it to about 0.3 us.
+
+**Wake-up overshoot.** The tree overshot to 4 times its current and node A reached 1.7 V at fast_hot, from pbias undershoot during the kick and a slow boost sense. A weaker kick and small, fast sense devices fixed it.
+
+**Rectified sawtooth.** The source resistors are bypassed by the pair's source capacitance at 20 MHz, and a 100 mV sawtooth moved the DC balance by 0.53 mV. A 50 kOhm and 1 pF filter at INP brings the shift to 0.004 mV.
+
+**Boost fired with the tree off.** A boost that sensed only the tree's current also fired with the clock stopped, holding the outputs on against the loop. The boost now also needs the INN half of the pair to be starved, which happens only while node A is below VREF.
+
+**Slow arming.** The arming node dipped to -0.3 V and recharged at only 25 nA, which took 0.4 us. A 50 nA threshold and a half-current copy fixed it.
+
+1.3 Mirror tree
+---------------
+
+**Gate line and headroom near their limits.** A full-width bias copy and 20/1 lvt cascodes gave 29.3 pF on the gate line and 0.14% of output change over 0.2 to 1.0 V at slow_cold. A quarter-width bias copy and 40/2 cascodes give 28.6 pF and 0.071%.
+
+**No model past 20 um.** A pfet_01v8 of L = 24 um does not load (no model bin above 20 um). Every length is 20 um or less.
+
+1.4 Comparator and level shifters
+---------------------------------
+
+**Decisions inverted by the time step.** With a 1 ns step limit, decisions at +/-0.4 mV came out wrong. Breakpoints every 0.1 ns over the decision window fixed it, and the trip point agrees at every step limit up to 0.2 ns.
+
+**Floating tail.** During reset the tail node drifted for tens of microseconds and coupled a slow common-mode step onto the filters, which the unequal source impedances turned into a repeatable -95 uV error. The tail is pulled to VSS in reset.
+
+**Latch stall at 1.62 V.** With a regular cross pair, Vtn + |Vtp| reached 1.79 V at slow_cold and the latch stalled near 0.6 V. An lvt cross pair fixed it.
+
+**Idle current.** A 0.15 um tail switch drew 2 uA at fast_hot. Every PMOS is 0.35 um or longer, and the cell draws 0.9 nA with EN low.
+
+**Offset at its limit.** A 600 um^2 pair and 80 um^2 cross pair gave 0.69 mV of sigma. Pairs of 800 and 120 um^2 give 0.50 mV.
+
+**Level shifter distortion.** The first levelup shortened the high time by 0.30 to 0.44 ns, because the weak PMOS raised its internal node slower than the NMOS pulled it down. Resizing the cross PMOS, the input inverter and the output inverter's threshold brought it to -0.07 to +0.09 ns.
