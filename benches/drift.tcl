@@ -9,7 +9,7 @@ source [file join $root scripts spice.tcl]
 # The search on transistors is not wired into this bench yet, so the code
 # is held at mid-scale; the reference point is 27 C, 1.8 V and 0.5 V.
 set code 64
-set settle 20e-6
+set settle 8e-6
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_DVDD} {
     if {![info exists env($name)]} {

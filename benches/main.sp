@@ -8,9 +8,9 @@ VPD PDNS 0 {dvdd}
 VST STBS 0 0
 
 .control
-tran 1n 20u 0 1n
+tran 1n 12u 0 1n
 foreach out 0 1 2 3
-  meas tran iavg avg i(VO$out) from=18u to=20u
+  meas tran iavg avg i(VO$out) from=10u to=12u
   let iout_ua = 1e6 * iavg
   echo "iout_ua = $&iout_ua"
 end

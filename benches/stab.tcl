@@ -19,16 +19,17 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CODE} {
 set folder $env(SIGNOFF_DIR)
 set code $env(SIGNOFF_CODE)
 
-# CB and the wire loads on A and GL exactly as the core places them
-proc core_line {pattern} {
+# CB and the wire loads on A and GL exactly as the core places them, on
+# the two nodes given
+proc core_part {name first second} {
     global root
     set handle [open [file join $root cells etamir_core.spice] r]
     set text [read $handle]
     close $handle
-    if {![regexp -line $pattern $text line]} {
-        error "etamir_core.spice has no line matching $pattern"
+    if {![regexp -line "^$name\\s.*\$" $text line]} {
+        error "etamir_core.spice has no element $name"
     }
-    return $line
+    return [join [lreplace [regexp -all -inline {\S+} $line] 1 2 $first $second]]
 }
 
 # ----------------------------------------------------------------------------
@@ -38,7 +39,7 @@ proc core_line {pattern} {
 # two lengths (head and body), all from the corner's models
 proc parts_deck {} {
     global env code
-    set cb [core_line {^XCB .*$}]
+    set cb [core_part XCB CBT 0]
     set bits {}
     for {set bit 0} {$bit < 7} {incr bit} {
         append bits "VB$bit B$bit 0 [expr {($code >> $bit) & 1 ? "{dvdd}" : 0}]\n"
@@ -53,7 +54,7 @@ VP2 PHI2 0 0
 ${bits}VH HALF 0 {dvdd}
 XSC A 0 DVDD PHI1 PHI2 B0 B1 B2 B3 B4 B5 B6 HALF etamir_scres
 VCB CBT 0 dc 0 ac 1
-[string map {{ A } { CBT } { VSS } { 0 }} $cb]
+$cb
 VR R 0 1
 XR1 R R1 0 sky130_fd_pr__res_high_po w=1 l=20
 VR1 R1 0 0
@@ -79,9 +80,9 @@ echo "r60_ohm = \$&r60"
 # ----------------------------------------------------------------------------
 proc loop_deck {length} {
     global env
-    set cb [core_line {^XCB .*$}]
-    set wireA [core_line {^CWA .*$}]
-    set wireGL [core_line {^CWGL .*$}]
+    set cb [core_part XCB A 0]
+    set wireA [core_part CWA A 0]
+    set wireGL [core_part CWGL GL 0]
     return [subst -nocommands {* averaged current loop, broken at the OTA input
 .include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
@@ -93,9 +94,9 @@ RREF VREFS VREF 1k
 CREF VREF 0 10p
 XOTA AVDD 0 INP VREF GL EN ENB etamir_ota
 XMIR AVDD 0 GL A O0 O1 O2 O3 EN ENB etamir_mirror
-[string map {{ VSS } { 0 }} $cb]
-[string map {{ VSS } { 0 }} $wireA]
-[string map {{ VSS } { 0 }} $wireGL]
+$cb
+$wireA
+$wireGL
 XR A 0 0 sky130_fd_pr__res_high_po w=1 l=$length
 RO0 O0 P 100
 RO1 O1 P 100
@@ -109,7 +110,7 @@ VINJ INJ 0 dc 0 ac 1
 op
 let va = v(A)
 echo "va_v = \$&va"
-ac dec 40 10 100meg
+ac dec 40 0.1 100meg
 let loop = -v(A) / v(INP)
 let loop_re = real(loop)
 let loop_im = imag(loop)

@@ -7,7 +7,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts sar.tcl]
 source [file join $root scripts spice.tcl]
 
-set settle 20e-6
+set settle 8e-6
 set bits 7
 set nominal 10e-6
 
@@ -42,10 +42,10 @@ VST STBS 0 pulse(0 {dvdd} $strobe 1n 1n 48n 1 1)
 .control
 save v(COMP) v(IOUT0)
 tran 1n $sample 0 1n
-meas tran comp_v find v(COMP) at=$sample
-meas tran pin_v avg v(IOUT0) from=$window to=$settle
-echo "comp_v = \$&comp_v"
-echo "pin_v = \$&pin_v"
+meas tran decision find v(COMP) at=$sample
+meas tran pin avg v(IOUT0) from=$window to=$settle
+echo "comp_v = \$&decision"
+echo "pin_v = \$&pin"
 .endc
 .end}]
 }

@@ -53,7 +53,7 @@ XRL2  stage1_s VSS  VSS      sky130_fd_pr__res_high_po w=0.35 l=453             
 * --------------------------------------------------------------------------
 XM5   OUT    stage1 VSS      VSS  sky130_fd_pr__nfet_01v8 w=60   l=1   ad=17.4   as=17.4   pd=120.58 ps=120.58       $ near weak inversion, 0.4 mS for the second pole
 XM6   OUT    pbias  AVDD     AVDD sky130_fd_pr__pfet_01v8 w=2    l=1   m=8 ad=0.58 as=0.58 pd=4.58   ps=4.58         $ 20 uA, short to keep pbias light
-XCC   OUT    stage1 sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62                                                        $ 6 pF, GBW about 30 kHz
+XCC   OUT    stage1 sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1                                                          $ 8 pF, GBW about 24 kHz, loop margin at code 0
 
 * --------------------------------------------------------------------------
 * Wake-up boost

@@ -5,9 +5,10 @@
 namespace eval loopgain {}
 
 # Takes rising frequencies and the real and imaginary parts of the loop
-# gain L (negative feedback gives L > 0 at low frequency). Returns the first
-# unity-gain crossing and the phase margin, 180 + arg L there, with the
-# phase unwrapped from the lowest frequency.
+# gain L (negative feedback gives L > 0 at low frequency). At every
+# falling unity-gain crossing the margin is 180 + arg L, wrapped into
+# (-180, 180], with the phase unwrapped from the lowest frequency. Returns
+# the crossover and margin of the worst crossing.
 proc loopgain::margin {frequencies reals imaginaries} {
     set count [llength $frequencies]
     if {$count < 2 || [llength $reals] != $count || [llength $imaginaries] != $count} {
@@ -32,12 +33,13 @@ proc loopgain::margin {frequencies reals imaginaries} {
         lappend phases $phase
         lappend magnitudes [expr {hypot($re, $im)}]
     }
-    if {abs([lindex $phases 0]) > 45} {
+    if {abs([lindex $phases 0]) > 90} {
         error "loop gain starts at [format %.0f [lindex $phases 0]] deg, not a negative feedback loop"
     }
     if {[lindex $magnitudes 0] <= 1} {
         error "loop gain is below unity at the lowest frequency"
     }
+    set worst {}
     for {set k 1} {$k < $count} {incr k} {
         set m0 [lindex $magnitudes [expr {$k - 1}]]
         set m1 [lindex $magnitudes $k]
@@ -48,9 +50,15 @@ proc loopgain::margin {frequencies reals imaginaries} {
             set crossover [expr {exp(log($f0) + $fraction * (log($f1) - log($f0)))}]
             set p0 [lindex $phases [expr {$k - 1}]]
             set p1 [lindex $phases $k]
-            set phase [expr {$p0 + $fraction * ($p1 - $p0)}]
-            return [list $crossover [expr {180.0 + $phase}]]
+            set margin [expr {180.0 + $p0 + $fraction * ($p1 - $p0)}]
+            set margin [expr {$margin - 360.0 * ceil(($margin - 180.0) / 360.0)}]
+            if {$worst eq "" || $margin < [lindex $worst 1]} {
+                set worst [list $crossover $margin]
+            }
         }
     }
-    error "loop gain never falls through unity"
+    if {$worst eq ""} {
+        error "loop gain never falls through unity"
+    }
+    return $worst
 }

@@ -4,8 +4,9 @@
 
 source [file join [file dirname [info script]] .. scripts loopgain.tcl]
 
-# L(f) = gain / ((1 + j f/p1)(1 + j f/p2)) on a log grid, times sign
-proc two_pole {gain p1 p2 {sign 1}} {
+# L(f) = gain / ((1 + j f/p1)(1 + j f/p2)(1 + j f/p3)) on a log grid,
+# times sign
+proc two_pole {gain p1 p2 {sign 1} {p3 1e30}} {
     set frequencies {}
     set reals {}
     set imaginaries {}
@@ -14,8 +15,14 @@ proc two_pole {gain p1 p2 {sign 1}} {
         set a1 [expr {$f / $p1}]
         set a2 [expr {$f / $p2}]
         # 1 / ((1 + j a1)(1 + j a2)) = (1 - a1 a2 - j (a1 + a2)) / |.|^2
+        set a3 [expr {$f / $p3}]
         set re [expr {1 - $a1 * $a2}]
         set im [expr {-($a1 + $a2)}]
+        # conjugate of the denominator, times that of (1 + j a3)
+        set re3 [expr {$re + $im * $a3}]
+        set im3 [expr {$im - $re * $a3}]
+        set re $re3
+        set im $im3
         set norm [expr {$re * $re + $im * $im}]
         lappend frequencies $f
         lappend reals [expr {$sign * $gain * $re / $norm}]
@@ -59,6 +66,13 @@ check "halving the gain halves the crossover of a one-pole loop" {
     lassign [loopgain::margin {*}[two_pole 1000 100 1e9]] full
     lassign [loopgain::margin {*}[two_pole 500 100 1e9]] half
     expect_near [expr {$full / $half}] 2.0 0.03
+}
+
+check "an unstable three-pole loop reads a negative margin" {
+    lassign [loopgain::margin {*}[two_pole 1000 100 1e4 1 1e4]] crossover margin
+    if {$margin >= 0 || $margin < -90} {
+        error "margin $margin is not the negative margin of this loop"
+    }
 }
 
 check "a positive-feedback loop fails" {
