@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all check build test signoff typical clean
+.PHONY: all check build test signoff typical review clean
 
 all: check
 
@@ -40,3 +40,9 @@ typical:
 
 clean:
 	rm -rf build
+
+# Review runs with no row of their own: the error amplifier's slew from
+# AVDD, and phi1 width and gaps over temperature and AVDD, at every corner
+review:
+	$(SIGNOFF) sim signoff/etamir.toml slew
+	$(SIGNOFF) sim signoff/etamir.toml phase

@@ -9,14 +9,9 @@ source [file join $root scripts spice.tcl]
 # The search on transistors is not wired into this bench yet, so the code
 # is held at mid-scale; the reference point is 27 C, 1.8 V and 0.5 V.
 set code 64
-set settle 8e-6
+set settle 14e-6
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_DVDD} {
-    if {![info exists env($name)]} {
-        puts stderr "drift.tcl: $name is not set"
-        exit 1
-    }
-}
+spice::require drift.tcl {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_DVDD}
 set folder $env(SIGNOFF_DIR)
 
 # Output 0 with the core at a given temperature, AVDD and output voltage.

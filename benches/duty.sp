@@ -14,19 +14,21 @@ VST STBS 0 0
 save i(VO0)
 tran 1n 15u 0 1n
 meas tran reference avg i(VO0) from=13u to=15u
+* a control variable, since vectors stay with the run that made them
+set reference = "$&reference"
 foreach width 21.5n 26.5n
   alterparam width = $width
   reset
   tran 1n 15u 0 1n
   meas tran shifted avg i(VO0) from=13u to=15u
-  let shift_pct = 100 * (shifted - reference) / reference
+  let shift_pct = 100 * (shifted - $reference) / $reference
   echo "shift_pct = $&shift_pct"
 end
 alterparam width = 23n
 reset
 tran 1n 15u 0 1n
 meas tran shifted avg i(VO0) from=13u to=15u
-let shift_1ns_pct = 100 * (shifted - reference) / reference
+let shift_1ns_pct = 100 * (shifted - $reference) / $reference
 echo "shift_1ns_pct = $&shift_1ns_pct"
 .endc
 .end

@@ -27,7 +27,7 @@ while trial < 16
   let middle = (low + high) / 2
   let level = 0.5 + middle
   alter VIN dc = $&level
-  tran 1n 300n 0 1n
+  tran 0.1n 300n 0 0.1n
   meas tran decision find v(OUT) at=290n
   meas tran supply find v(AVDD) at=290n
   if decision > 0.5 * supply

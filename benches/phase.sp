@@ -3,7 +3,7 @@
 * CLK enters through the level shifter as in the core. phi1 error is its
 * width at half swing less the CLK pin's high time; gap1 runs from phi1
 * falling to phi2 rising, gap2 from phi2 falling to phi1 rising.
-.param avdd_level=1.8
+.param avdd_level={vdd}
 VAVDD AVDD 0 {avdd_level}
 VDVDD DVDD 0 {dvdd}
 VCLK CLKS 0 pulse(0 {dvdd} 0 1n 1n 24n 50n)

@@ -10,12 +10,7 @@ source [file join $root scripts loopgain.tcl]
 
 set clock 20e6
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CODE} {
-    if {![info exists env($name)]} {
-        puts stderr "stab.tcl: $name is not set"
-        exit 1
-    }
-}
+spice::require stab.tcl {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CODE}
 set folder $env(SIGNOFF_DIR)
 set code $env(SIGNOFF_CODE)
 

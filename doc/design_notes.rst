@@ -39,6 +39,8 @@ Each failure below was met while the blocks were designed, with its cause and it
 
 **Wake-up overshoot.** The tree overshot to 4 times its current and node A reached 1.7 V at fast_hot, from pbias undershoot during the kick and a slow boost sense. A weaker kick and small, fast sense devices fixed it.
 
+**Phase margin at code 0.** In the core, with the real tree on the gate line (28.6 pF), the stability bench read 53.0 deg at tt and code 0, where Cs is smallest and the loop gain largest (crossover 147 kHz). The Miller capacitor went from 6 to 8 pF, which brings the crossover to 114 kHz and the margin to 61.0 deg at tt, 62.8 deg at slow_cold and 58.2 deg at fast_hot (``signoff sim signoff/etamir.toml stab`` at each corner).
+
 **Rectified sawtooth.** The source resistors are bypassed by the pair's source capacitance at 20 MHz, and a 100 mV sawtooth moved the DC balance by 0.53 mV. A 50 kOhm and 1 pF filter at INP brings the shift to 0.004 mV.
 
 **Boost fired with the tree off.** A boost that sensed only the tree's current also fired with the clock stopped, holding the outputs on against the loop. The boost now also needs the INN half of the pair to be starved, which happens only while node A is below VREF.
@@ -66,3 +68,35 @@ Each failure below was met while the blocks were designed, with its cause and it
 **Offset at its limit.** A 600 um^2 pair and 80 um^2 cross pair gave 0.69 mV of sigma. Pairs of 800 and 120 um^2 give 0.50 mV.
 
 **Level shifter distortion.** The first levelup shortened the high time by 0.30 to 0.44 ns, because the weak PMOS raised its internal node slower than the NMOS pulled it down. Resizing the cross PMOS, the input inverter and the output inverter's threshold brought it to -0.07 to +0.09 ns.
+
+1.5 Measurements
+----------------
+
+**Phase margin of an unstable loop read 270 deg.** The first margin routine took the first unity crossing and reported 180 deg plus the unwrapped phase, which for a loop whose phase had turned past -360 deg gave 270 deg and passed the row. It now wraps each margin into (-180, 180] and reports the worst crossing. A test with an unstable three-pole loop covers it, and the planted Miller-capacitor fault now reads -89 deg.
+
+**Figure read twice.** A measure named like the figure that echoes it printed the name twice, and the run was refused. Measures now carry their own names.
+
+1.6 Benches
+-----------
+
+**Trim search on unsettled currents.** The first trim bench ran each trial from the operating point for 8 us. With the 8 pF Miller capacitor the loop needs about 10 us from that state to settle within 0.1%, so decisions and the final current were read early, and the trimmed error reached -1.0% at tt and +1.5% at slow_cold. The search now runs in one transient, as the trim logic will: 14 us before the first strobe, 7 us between strobes, and 7 us each for the final code with the half unit out and in. At tt it lands on code 56 at -0.15% (``signoff sim signoff/etamir.toml trim --corner tt``).
+
+**Comparator decisions and the time step.** The comparator misreads a 0.4 mV input when the step is 1 ns, so the trim deck places breakpoints every 0.1 ns over the 25 ns after each strobe, and the offset bench runs at a 0.1 ns step.
+
+**Ideal current sink in the match bench.** A bench source sinking 20 uA from node A let the operating point settle with node A at -10 MV and the tree off in 9 of 30 mismatch samples. A 25 kOhm precision resistor to ground, across which the error amplifier holds VREF, sets the same 20 uA with a single operating point.
+
+**Drift runs on unsettled currents.** The drift bench read each condition 8 us after the operating point and saw up to 1.7% of change, part of which was settling that differs between conditions. Each condition now settles for 14 us.
+
+2 Simulation cost
+=================
+
+A clocked transient of the whole core (190 MOS devices, 20 MHz, 1 ns edges) costs about 4.5 CPU seconds per simulated microsecond at tt when it runs alone and about 6 when eight simulations share the machine. The figures come from the ``main`` and ``wake`` runs of the first whole ``signoff run`` (12 us in 75 s, 61 us in 380 s) and from a lone 20 us run of the core (90 s). That run took 30.5 minutes on eight cores and 211 CPU minutes in all, most of it in the thirteen trim searches and the three drift runs.
+
+3 Review runs
+=============
+
+Two runs with no specification row of their own cover points of the review, made with ``make review`` (``signoff sim`` of the slew and phase benches at every corner).
+
+The error amplifier pulls the gate line from AVDD to AVDD - 0.9 V in 2.8 us at tt, 3.2 us at slow_cold and 4.5 us at fast_hot after node A steps 100 mV below VREF, and slews at 1.4, 0.94 and 2.1 V/us once it moves. Most of the delay is the first stage leaving its power-down level. The wake-up of the whole core stays at 5.7 to 8.3 us (``wake`` bench).
+
+The phi1 width follows the CLK pin's high time within -0.07 to -0.27 ns at every corner, -40 and 105 C, and AVDD of 1.62 and 1.98 V. It moves by 0.15 ns between the two supplies, about 0.06% of output at 0.37% per ns. The non-overlap gaps lie between 1.7 and 5.0 ns. The gap before phi1 falls to 1.7 ns at fast_hot, -40 C and 1.98 V, below the 2 ns that the plan budgets, while the phases still never overlap.

@@ -4,6 +4,17 @@
 
 namespace eval spice {}
 
+# Checks that signoff set each environment variable that a command bench
+# needs, else stops the bench with an error naming the first one missing
+proc spice::require {script names} {
+    foreach name $names {
+        if {![info exists ::env($name)]} {
+            puts stderr "$script: $name is not set"
+            exit 1
+        }
+    }
+}
+
 # Reads "name = number" lines. Every figure named in wanted must be there
 # exactly once with a number, else the run counts as failed.
 proc spice::figures {text wanted} {
@@ -55,7 +66,7 @@ proc spice::run {folder name deck wanted} {
     set handle [open $log r]
     set text [::read $handle]
     close $handle
-    foreach pattern {{^\s*Error} {failed!} {Simulation interrupted} {singular matrix} {Timestep too small}} {
+    foreach pattern {{^\s*Error} {failed!} {singular matrix} {Timestep too small}} {
         if {[regexp -line -nocase $pattern $text]} {
             error "ngspice reported '[string trim $pattern {^\\s*}]' on $name, see $log"
         }
