@@ -90,7 +90,7 @@ Each failure below was met while the blocks were designed, with its cause and it
 2 Simulation cost
 =================
 
-A clocked transient of the whole core (190 MOS devices, 20 MHz, 1 ns edges) costs about 4.5 CPU seconds per simulated microsecond at tt when it runs alone and about 6 when eight simulations share the machine. The figures come from the ``main`` and ``wake`` runs of the first whole ``signoff run`` (12 us in 75 s, 61 us in 380 s) and from a lone 20 us run of the core (90 s). That run took 30.5 minutes on eight cores and 211 CPU minutes in all, most of it in the thirteen trim searches and the three drift runs.
+A clocked transient of the whole core (190 MOS devices, 20 MHz, 1 ns edges) costs about 4.5 CPU seconds per simulated microsecond at tt when it runs alone and about 6 when eight simulations share the machine. The figures come from the ``main`` and ``wake`` runs of the first whole ``signoff run`` (12 us in 75 s, 61 us in 380 s) and from a lone 20 us run of the core (90 s). That run took 30.5 minutes on eight cores and 211 CPU minutes in all. The whole run that ``.ci/run`` made on a clean clone of commit b4fe822 took 30.7 minutes and 220 CPU minutes, most of it in the thirteen trim searches (about 70 us of clocked core each) and the three drift runs (eleven runs of 14 us each). On a machine with two cores the same run would take about two hours.
 
 3 Review runs
 =============
@@ -98,5 +98,7 @@ A clocked transient of the whole core (190 MOS devices, 20 MHz, 1 ns edges) cost
 Two runs with no specification row of their own cover points of the review, made with ``make review`` (``signoff sim`` of the slew and phase benches at every corner).
 
 The error amplifier pulls the gate line from AVDD to AVDD - 0.9 V in 2.8 us at tt, 3.2 us at slow_cold and 4.5 us at fast_hot after node A steps 100 mV below VREF, and slews at 1.4, 0.94 and 2.1 V/us once it moves. Most of the delay is the first stage leaving its power-down level. The wake-up of the whole core stays at 5.7 to 8.3 us (``wake`` bench).
+
+The ``duty`` bench of the whole run on commit b4fe822 moves output 0 by -0.38% at tt when the CLK high time is 1 ns shorter, close to the 0.37% per ns that the plan predicts, and by -0.92% and +0.93% at 45% and 55% duty. That row is listed as open.
 
 The phi1 width follows the CLK pin's high time within -0.07 to -0.27 ns at every corner, -40 and 105 C, and AVDD of 1.62 and 1.98 V. It moves by 0.15 ns between the two supplies, about 0.06% of output at 0.37% per ns. The non-overlap gaps lie between 1.7 and 5.0 ns. The gap before phi1 falls to 1.7 ns at fast_hot, -40 C and 1.98 V, below the 2 ns that the plan budgets, while the phases still never overlap.
