@@ -14,14 +14,15 @@ spice::require stab.tcl {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CODE
 set folder $env(SIGNOFF_DIR)
 set code $env(SIGNOFF_CODE)
 
+set handle [open [file join $root cells etamir_core.spice] r]
+set coreText [read $handle]
+close $handle
+
 # CB and the wire loads on A and GL exactly as the core places them, on
 # the two nodes given
 proc core_part {name first second} {
-    global root
-    set handle [open [file join $root cells etamir_core.spice] r]
-    set text [read $handle]
-    close $handle
-    if {![regexp -line "^$name\\s.*\$" $text line]} {
+    global coreText
+    if {![regexp -line "^$name\\s.*\$" $coreText line]} {
         error "etamir_core.spice has no element $name"
     }
     return [join [lreplace [regexp -all -inline {\S+} $line] 1 2 $first $second]]

@@ -13,12 +13,8 @@ file mkdir $workDir
 # instance
 proc offset_run {name offset} {
     global benchDir caseDir workDir
-    set handle [open [file join $benchDir offset.sp] r]
-    set deck [read $handle]
-    close $handle
-    set stub [open [file join $caseDir stub_comparator.spice] r]
-    set model [read $stub]
-    close $stub
+    set deck [read_file [file join $benchDir offset.sp]]
+    set model [read_file [file join $caseDir stub_comparator.spice]]
     set deck [regsub -line {^(XCMP .* etamir_comparator)$} $deck "\\1 offset=$offset"]
     set title [lindex [split $deck "\n"] 0]
     set body [join [lrange [split $deck "\n"] 1 end] "\n"]

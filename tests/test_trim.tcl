@@ -14,13 +14,9 @@ proc trim_run {name settings} {
     global rootDir workDir
     set includes ".param vdd=1.8 dvdd=1.8\n.include [file join $rootDir tests cases stub_core.spice]"
     set fixture [file join $workDir fixture_$name.spice]
-    set handle [open [file join $rootDir benches fixture.spice] r]
-    set text [read $handle]
-    close $handle
+    set text [read_file [file join $rootDir benches fixture.spice]]
     regsub {IOUT0 IOUT1 IOUT2 IOUT3 etamir_core} $text "IOUT0 IOUT1 IOUT2 IOUT3 etamir_core $settings" text
-    set handle [open $fixture w]
-    puts -nonewline $handle $text
-    close $handle
+    write_file $fixture $text
     return [spice::run $workDir $name [trim::deck $includes $fixture 7 1.8] {code iout_out_ua iout_ua}]
 }
 
