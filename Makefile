@@ -6,16 +6,21 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all check build test signoff typical review clean
+.PHONY: all check build layout test signoff typical review supply-slow clean
 
 all: check
 
 # ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
-# The core is SPICE, so the build is a parse of the whole netlist at typical
-build:
+# The core is SPICE, so its build is a parse of the whole netlist at
+# typical; the drawn array is generated in Magic
+build: layout
 	tclsh scripts/netlist_check.tcl
+
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    layout/etamir_scres.tcl < /dev/null
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -42,7 +47,10 @@ clean:
 	rm -rf build
 
 # Review runs with no row of their own: the error amplifier's slew from
-# AVDD, and phi1 width and gaps over temperature and AVDD, at every corner
+# AVDD and the clock generator's handover and gaps at every corner, and the
+# clocked step responses at the two ends of the trim range
 review:
 	$(SIGNOFF) sim signoff/etamir.toml slew
-	$(SIGNOFF) sim signoff/etamir.toml phase
+	$(SIGNOFF) sim signoff/etamir.toml clkgen
+	$(SIGNOFF) sim signoff/etamir.toml step --corner fast_hot --at code=0
+	$(SIGNOFF) sim signoff/etamir.toml step --corner slow_cold --at code=127

@@ -10,10 +10,10 @@ VST STBS 0 0
 
 .control
 save i(VAVDD) i(VDVDD) i(VO0) i(VO1) i(VO2) i(VO3)
-tran 1n 22u 0 5n
-meas tran iavdd avg i(VAVDD) from=17u to=22u
-meas tran idvdd avg i(VDVDD) from=17u to=22u
-meas tran iout avg i(VO0) from=17u to=22u
+tran 1n 14u 0 5n
+meas tran iavdd avg i(VAVDD) from=10u to=14u
+meas tran idvdd avg i(VDVDD) from=10u to=14u
+meas tran iout avg i(VO0) from=10u to=14u
 let iavdd_ua = -1e6 * iavdd
 let idvdd_ua = -1e6 * idvdd
 let iout_ua = 1e6 * iout

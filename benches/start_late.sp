@@ -1,9 +1,9 @@
-* Etamir start_late: supply ramp with PD_N high and the clock 20 us late
+* Etamir start_late: supply ramp with PD_N high and the clock 15 us late
 
-* AVDD and DVDD rise over 20 us, PD_N follows DVDD, CLK stays low until
-* 40 us. With no clock the switched resistor is open, so the outputs must
+* AVDD and DVDD rise over 10 us, PD_N follows DVDD, CLK stays low until
+* 25 us. With no clock the switched resistor is open, so the outputs must
 * sit near zero; once it runs they must come up as after any wake-up.
-.param vo=0.5 vo0=0.5 rload0=100 tclk=40u nclk=0 width=24n word=64 half=1 ramp=0 tramp=20u
+.param vo=0.5 vo0=0.5 rload0=100 tclk=25u nclk=0 width=24n word=64 half=1 ramp=0 tramp=10u
 .include $ROOT/cells/etamir_core.spice
 .include $ROOT/benches/fixture.spice
 
@@ -12,10 +12,10 @@ VST STBS 0 0
 
 .control
 save i(VO0) i(VO1) i(VO2) i(VO3)
-tran 1n 70u 0 1n
+tran 1n 52u 0 1n
 foreach out 0 1 2 3
-  meas tran idle avg i(VO$out) from=35u to=40u
-  meas tran iavg avg i(VO$out) from=68u to=70u
+  meas tran idle avg i(VO$out) from=20u to=25u
+  meas tran iavg avg i(VO$out) from=50u to=52u
   let iout_noclock_ua = 1e6 * idle
   let iout_ua = 1e6 * iavg
   echo "iout_noclock_ua = $&iout_noclock_ua"

@@ -4,28 +4,24 @@
 # ============================================================================
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root scripts trim.tcl]
-source [file join $root scripts spice.tcl]
-
-set bits 7
-set nominal 10e-6
+foreach script {spice averaged core trim} {
+    source [file join $root scripts $script.tcl]
+}
 
 spice::require trim.tcl {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_DVDD}
 
-set includes [join [list ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" \
-    ".include [file join $root cells etamir_core.spice]"] "\n"]
-set deck [trim::deck $includes [file join $root benches fixture.spice] $bits $env(SIGNOFF_DVDD)]
-
 if {[catch {
-    set found [spice::run $env(SIGNOFF_DIR) search $deck {code iout_out_ua iout_ua}]
+    set found [core::search $env(SIGNOFF_DIR) ".include $env(SIGNOFF_HEADER)" \
+        $env(SIGNOFF_NETLIST) $env(SIGNOFF_DVDD)]
+    set figures [trim::figures $found 10.0]
 } message]} {
     puts stderr "trim.tcl: $message"
     exit 1
 }
 
-dict with found {}
-puts [format "code = %d" [expr {round($code)}]]
+dict with figures {}
+puts "code = $code"
 puts [format "iout_ua = %.5g" $iout_ua]
-puts [format "iout_error_pct = %.4g" [expr {100.0 * ($iout_ua * 1e-6 - $nominal) / $nominal}]]
-# the half unit is half a step, so the step is twice its effect
-puts [format "step_pct = %.4g" [expr {200.0 * ($iout_ua - $iout_out_ua) / $iout_out_ua}]]
+puts [format "iout_error_pct = %.4g" $iout_error_pct]
+puts [format "step_pct = %.4g" $step_pct]
+puts [format "half_lsb = %.4g" $half_lsb]

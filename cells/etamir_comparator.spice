@@ -25,8 +25,8 @@ XM1  DP    INPF   TAIL AVDD  sky130_fd_pr__pfet_01v8_lvt w=400 l=2 nf=10 ad=116 
 XM2  DN    INNF   TAIL AVDD  sky130_fd_pr__pfet_01v8_lvt w=400 l=2 nf=10 ad=116 as=116 pd=800.58 ps=800.58 $ as XM1
 XM3  OP    ON     DP   AVDD  sky130_fd_pr__pfet_01v8_lvt w=60  l=2 nf=6  ad=17.4 as=17.4 pd=120.58 ps=120.58 $ lvt to latch at 1.62 V, 120 um2 for offset
 XM4  ON    OP     DN   AVDD  sky130_fd_pr__pfet_01v8_lvt w=60  l=2 nf=6  ad=17.4 as=17.4 pd=120.58 ps=120.58 $ as XM3
-XM5  OP    ON     VSS  VSS   sky130_fd_pr__nfet_01v8     w=8   l=0.5  ad=2.32 as=2.32 pd=16.58  ps=16.58  $ regeneration speed at slow_cold
-XM6  ON    OP     VSS  VSS   sky130_fd_pr__nfet_01v8     w=8   l=0.5  ad=2.32 as=2.32 pd=16.58  ps=16.58  $ as XM5
+XM5  OP    ON     VSS  VSS   sky130_fd_pr__nfet_01v8     w=8   l=2    ad=2.32 as=2.32 pd=16.58  ps=16.58  $ 16 um2: at ff, 105 C the pair gains little before the latch
+XM6  ON    OP     VSS  VSS   sky130_fd_pr__nfet_01v8     w=8   l=2    ad=2.32 as=2.32 pd=16.58  ps=16.58  $ as XM5
 
 * reset switches
 * TAIL is pulled to VSS in reset. Left floating, it drifts for tens of

@@ -16,8 +16,8 @@ XLCM AVDD DVDD VSS COMPA  COMP    etamir_leveldown
 * ----------------------------------------------------------------------------
 * Clock and switched resistor
 * ----------------------------------------------------------------------------
-XCG AVDD VSS CLKA PDNA PHI1 PHI2 EN ENB etamir_clkgen
-XSC A VSS DVDD PHI1 PHI2 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 HALF
+XCG AVDD VSS CLKA PDNA PHIA PHIB GNDA GNDB EN ENB etamir_clkgen
+XSC A VSS PHIA PHIB GNDA GNDB CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 HALF
 +   etamir_scres
 
 * ----------------------------------------------------------------------------
@@ -26,8 +26,8 @@ XSC A VSS DVDD PHI1 PHI2 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 HALF
 XOTA AVDD VSS A VREF GL EN ENB etamir_ota
 XMIR AVDD VSS GL A IOUT0 IOUT1 IOUT2 IOUT3 EN ENB etamir_mirror
 
-* CB, four 2.5 pF plates with grounded bottom plates. With Cs of 2 pF the
-* node pole f ln(1 + Cs/CB) / 2 pi lies near 580 kHz.
+* CB, four 2.5 pF plates with grounded bottom plates. With Cs of 1.84 pF
+* the node pole f ln(1 + Cs/CB) / 2 pi lies near 540 kHz.
 XCB A VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 m=4 mult=4
 
 * ----------------------------------------------------------------------------

@@ -1,91 +1,98 @@
 * ============================================================================
-* etamir_scres.spice    Trimmed switched-capacitor resistor
+* etamir_scres.spice    Two-bank trimmed switched-capacitor resistor
 * ============================================================================
 
-.subckt etamir_scres A VSS DVDD PHI1 PHI2 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 HALF
+.subckt etamir_scres A VSS PHIA PHIB GNDA GNDB CODE0 CODE1 CODE2 CODE3 CODE4
++ CODE5 CODE6 HALF
+
+* Each bank joins node A for one whole CLK period while the other is
+* grounded. Both banks take the same code. Every bit cell grounds its own
+* top plate from the bank's grounding phase, so the array needs no code
+* inverters and no DVDD, and an unused bit never floats.
 
 * ----------------------------------------------------------------------------
-* Phase switches
+* Bank A
 * ----------------------------------------------------------------------------
-* 4/0.15 gives about 300 Ohm at 1.62 V, so R_on Cs stays under 1 ns
-XMP1 A    PHI1 S   VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP2 S    PHI2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* series switch: 16/0.15 is 152 Ohm at ss, 105 C, 1.62 V, R_on Cs 0.28 ns
+XSA   A    PHIA PA   VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+* grounding switch: R_on Cs near 1.5 ns, 30 time constants in each half
+XGA   PA   GNDA VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* fixed part, 16 plates of 77 fF, 1.23 pF, centring the trim range on the
+* drawn array with its parasitics
+XFA   PA   VSS  sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05 m=16 mult=16
+
+* Bit 0 is two half-unit cells, each with its own switch pair, so the
+* half unit is half an LSB whatever the parasitics of a cell.
+XC0A1 T0A1 VSS  sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=1 mult=1
+XS0A1 PA   CODE0 T0A1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XG0A1 T0A1 GNDA VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC0A2 T0A2 VSS  sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=1 mult=1
+XS0A2 PA   CODE0 T0A2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XG0A2 T0A2 GNDA VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* bits 1 to 6, 1.62 um units of 6.25 fF; series switches keep R_on C
+* at or below 0.3 ns at ss, 105 C
+XC1A  T1A  VSS  sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m=2  mult=2
+XS1A  PA   CODE1 T1A VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XG1A  T1A  GNDA VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC2A  T2A  VSS  sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m=4  mult=4
+XS2A  PA   CODE2 T2A VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XG2A  T2A  GNDA VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC3A  T3A  VSS  sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m=8  mult=8
+XS3A  PA   CODE3 T3A VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XG3A  T3A  GNDA VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC4A  T4A  VSS  sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m=16 mult=16
+XS4A  PA   CODE4 T4A VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XG4A  T4A  GNDA VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC5A  T5A  VSS  sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m=32 mult=32
+XS5A  PA   CODE5 T5A VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XG5A  T5A  GNDA VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC6A  T6A  VSS  sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m=64 mult=64
+XS6A  PA   CODE6 T6A VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+XG6A  T6A  GNDA VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* half unit, out while the search runs
+XCHA  THA  VSS  sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=1 mult=1
+XSHA  PA   HALF THA  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGHA  THA  GNDA VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
-* Fixed part
+* Bank B
 * ----------------------------------------------------------------------------
-* 16 plates of 100 fF, large so the cap corners move them only 11.5 to 14%
-XCF S VSS sky130_fd_pr__cap_mim_m3_1 w=6.921 l=6.921 m=16 mult=16
+XSB   A    PHIB PB   VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XGB   PB   GNDB VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ----------------------------------------------------------------------------
-* Trim array
-* ----------------------------------------------------------------------------
-* Unit 1.618 um square is 6.25 fF. Each bit: series switch to S, grounding
-* switch on its top plate, both minimum length. Series switches widen with
-* the bit so R_on C stays near 0.2 ns. The bit side carries two drains, about
-* 0.5 fF, under 10% of the LSB.
-XC0 T0 VSS sky130_fd_pr__cap_mim_m3_1 w=1.618 l=1.618 m=1  mult=1
-XC1 T1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.618 l=1.618 m=2  mult=2
-XC2 T2 VSS sky130_fd_pr__cap_mim_m3_1 w=1.618 l=1.618 m=4  mult=4
-XC3 T3 VSS sky130_fd_pr__cap_mim_m3_1 w=1.618 l=1.618 m=8  mult=8
-XC4 T4 VSS sky130_fd_pr__cap_mim_m3_1 w=1.618 l=1.618 m=16 mult=16
-XC5 T5 VSS sky130_fd_pr__cap_mim_m3_1 w=1.618 l=1.618 m=32 mult=32
-XC6 T6 VSS sky130_fd_pr__cap_mim_m3_1 w=1.618 l=1.618 m=64 mult=64
+XFB   PB   VSS  sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05 m=16 mult=16
 
-XMS0  S   CODE0   T0  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMG0  T0  CODE0B  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS1  S   CODE1   T1  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMG1  T1  CODE1B  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS2  S   CODE2   T2  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMG2  T2  CODE2B  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS3  S   CODE3   T3  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMG3  T3  CODE3B  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS4  S   CODE4   T4  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMG4  T4  CODE4B  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS5  S   CODE5   T5  VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMG5  T5  CODE5B  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS6  S   CODE6   T6  VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-XMG6  T6  CODE6B  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC0B1 T0B1 VSS  sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=1 mult=1
+XS0B1 PB   CODE0 T0B1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XG0B1 T0B1 GNDB VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC0B2 T0B2 VSS  sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=1 mult=1
+XS0B2 PB   CODE0 T0B2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XG0B2 T0B2 GNDB VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Half unit, 1.1 um square is 3.125 fF, out while the search runs
-XCH TH VSS sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=1 mult=1
-XMSH  S   HALF    TH  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMGH  TH  HALFB   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC1B  T1B  VSS  sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m=2  mult=2
+XS1B  PB   CODE1 T1B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XG1B  T1B  GNDB VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC2B  T2B  VSS  sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m=4  mult=4
+XS2B  PB   CODE2 T2B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XG2B  T2B  GNDB VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC3B  T3B  VSS  sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m=8  mult=8
+XS3B  PB   CODE3 T3B VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XG3B  T3B  GNDB VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC4B  T4B  VSS  sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m=16 mult=16
+XS4B  PB   CODE4 T4B VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XG4B  T4B  GNDB VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC5B  T5B  VSS  sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m=32 mult=32
+XS5B  PB   CODE5 T5B VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XG5B  T5B  GNDB VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC6B  T6B  VSS  sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m=64 mult=64
+XS6B  PB   CODE6 T6B VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+XG6B  T6B  GNDB VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ----------------------------------------------------------------------------
-* Bit drivers
-* ----------------------------------------------------------------------------
-* DVDD inverters make each grounding-switch gate. The code lines only reach
-* NMOS gates at 0.5 V or below, so no level shifter is needed. PMOS length
-* is 0.35 um because at 0.15 um the device leaks about 0.1 uA/um at ff, 105 C.
-XNI0  CODE0B  CODE0  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPI0  CODE0B  CODE0  DVDD DVDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.35 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XNI1  CODE1B  CODE1  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPI1  CODE1B  CODE1  DVDD DVDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.35 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XNI2  CODE2B  CODE2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPI2  CODE2B  CODE2  DVDD DVDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.35 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XNI3  CODE3B  CODE3  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPI3  CODE3B  CODE3  DVDD DVDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.35 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XNI4  CODE4B  CODE4  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPI4  CODE4B  CODE4  DVDD DVDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.35 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XNI5  CODE5B  CODE5  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPI5  CODE5B  CODE5  DVDD DVDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.35 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XNI6  CODE6B  CODE6  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPI6  CODE6B  CODE6  DVDD DVDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.35 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XNIH  HALFB   HALF   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPIH  HALFB   HALF   DVDD DVDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.35 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XCHB  THB  VSS  sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=1 mult=1
+XSHB  PB   HALF THB  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGHB  THB  GNDB VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-* Top-plate routes on metal 4, about 2% of each bit plus 0.2 fF of stub
-CWS  S  VSS 30f
-CW0  T0 VSS 0.33f
-CW1  T1 VSS 0.45f
-CW2  T2 VSS 0.70f
-CW3  T3 VSS 1.2f
-CW4  T4 VSS 2.2f
-CW5  T5 VSS 4.2f
-CW6  T6 VSS 8.2f
-CWH  TH VSS 0.26f
 .ends etamir_scres

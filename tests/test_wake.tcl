@@ -4,13 +4,12 @@
 
 source [file join [file dirname [info script]] .. scripts wake.tcl]
 
-set caseDir [file join [file dirname [info script]] cases]
 set workDir [file join [pwd] build tests]
 file mkdir $workDir
 
 # Exponential settling from release, tau per output, plus a 20 MHz
-# triangle of the given peak-to-peak fraction
-proc synthetic {path taus ripple {release 1e-6} {edge rise}} {
+# triangle of the given peak-to-peak fraction, all times sign
+proc synthetic {path taus ripple {release 1e-6} {edge rise} {sign 1}} {
     set header "time pd_n"
     for {set k 0} {$k < [llength $taus]} {incr k} {
         append header " iout$k"
@@ -27,7 +26,7 @@ proc synthetic {path taus ripple {release 1e-6} {edge rise}} {
         set triangle [expr {($phase < 0.5 ? 4 * $phase - 1 : 3 - 4 * $phase) * 0.5}]
         foreach tau $taus {
             set settled [expr {$t < $release ? 0.0 : 1 - exp(-($t - $release) / $tau)}]
-            set value [expr {10e-6 * ($settled + $ripple * $triangle)}]
+            set value [expr {$sign * 10e-6 * ($settled + $ripple * $triangle)}]
             append line [format " %.9e" $value]
         }
         append text "$line\n"
@@ -76,13 +75,19 @@ check "a missing file fails" {
 }
 
 check "a garbled line fails" {
-    expect_error "*not a number*" {measure $caseDir/wake_garbled.txt}
+    synthetic $workDir/garbled.txt {1e-6} 0.0
+    set lines [split [read_file $workDir/garbled.txt] "\n"]
+    lset lines 2000 "2.000000e-06 1.800 1.0e-05?"
+    write_file $workDir/garbled.txt [join $lines "\n"]
+    expect_error "*not a number*" {measure $workDir/garbled.txt}
 }
 
 check "a short record fails" {
-    expect_error "*too short*" {measure $caseDir/wake_short.txt}
+    synthetic $workDir/short.txt {1e-6} 0.0 45e-6
+    expect_error "*too short*" {measure $workDir/short.txt}
 }
 
 check "a negative output fails" {
-    expect_error "*not a sourced current*" {measure $caseDir/wake_negative.txt}
+    synthetic $workDir/negative.txt {1e-6} 0.0 1e-6 rise -1
+    expect_error "*not a sourced current*" {measure $workDir/negative.txt}
 }

@@ -1,0 +1,552 @@
+# ============================================================================
+# etamir_scres.tcl    Magic layout of the two-bank capacitor array
+# ============================================================================
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out  [file join $root build layout]
+
+# ----------------------------------------------------------------------------
+# Dimensions (um)
+# ----------------------------------------------------------------------------
+set pitchX      2.8      ;# unit column pitch, two track slots per channel
+set pitchY      2.5      ;# unit row pitch
+set rows        8        ;# active rows; the ring adds one above and below
+set ringColumn  19       ;# column 0 in the middle, 18 active on each side
+set unitSide    1.62     ;# 6.25 fF
+set halfSide    1.1      ;# 3.125 fF
+set plateSide   6.05     ;# 77 fF
+set plateGrid   8.2      ;# plate columns
+set plateRow    7.46     ;# plate rows
+set plateStart  58.6     ;# first plate column from the array centre
+set slot        1.08     ;# track centre from its column centre
+set track       0.33
+set busPitch    1.0
+set busWidth    0.3
+set gatePitch   0.6
+
+# Switch row levels, from the gate contacts up; the node A line runs
+# between the two plate-node lines so that both see it alike
+set yGate   0.0
+set yTap    5.1
+set yTConn  5.9
+set yLinePA 6.6
+set yLineA  7.3
+set yLinePB 8.0
+set yStack  8.8
+set yBus0   9.8
+set yBottom -8.0
+
+# ----------------------------------------------------------------------------
+# Paint helpers
+# ----------------------------------------------------------------------------
+proc to_internal {value} {
+    return [expr {int(round($value * 200.0))}]
+}
+
+proc paint_rect {layer x1 y1 x2 y2} {
+    set left   [to_internal [expr {min($x1, $x2)}]]
+    set right  [to_internal [expr {max($x1, $x2)}]]
+    set bottom [to_internal [expr {min($y1, $y2)}]]
+    set top    [to_internal [expr {max($y1, $y2)}]]
+    box values $left $bottom $right $top
+    paint $layer
+}
+
+proc paint_square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    paint_rect $layer [expr {$x - $half}] [expr {$y - $half}] \
+        [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Via stack between two layers at one point; pads meet the enclosure and
+# minimum-area rules of each level.
+proc via_stack {x y from to} {
+    set levels {li m1 m2 m3 m4}
+    set pads   {li 0.23 m1 0.32 m2 0.4 m3 0.5 m4 0.33}
+    set cuts   {mcon 0.17 via1 0.26 via2 0.28 via3 0.32}
+    set first [lsearch $levels $from]
+    set last  [lsearch $levels $to]
+    for {set level $first} {$level <= $last} {incr level} {
+        set metal [lindex $levels $level]
+        paint_square $metal $x $y [dict get $pads $metal]
+    }
+    for {set level $first} {$level < $last} {incr level} {
+        set cut [lindex [dict keys $cuts] $level]
+        paint_square $cut $x $y [dict get $cuts $cut]
+    }
+}
+
+proc paint_vline {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    paint_rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc paint_hline {layer y x1 x2 width} {
+    set half [expr {$width / 2.0}]
+    paint_rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+# ----------------------------------------------------------------------------
+# Device cells from the kit's generators
+# ----------------------------------------------------------------------------
+# The generator's bottom-plate contact is removed from every capacitor
+# cell, because the metal 3 plane ties all bottom plates to VSS. The top
+# contact is cut to a 0.5 um strip down the middle (coverage in percent),
+# which keeps metal 4 off the bottom plate and is as wide as a strap.
+proc capacitor_cell {name side coverage} {
+    load $name -silent
+    set parameters [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+        [list w $side l $side wmin 1.0 lmin 1.0 ccov $coverage]]
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw $parameters
+    box values -20000 -20000 20000 20000
+    select area mimcap
+    set body [select bbox]
+    select clear
+    set edge [expr {[lindex $body 2] + 40}]
+    box values $edge -20000 20000 20000
+    erase via3
+    erase m4
+    return [list [expr {-([lindex $body 0] + [lindex $body 2]) / 2}] \
+        [expr {-([lindex $body 1] + [lindex $body 3]) / 2}]]
+}
+
+proc transistor_cell {name width} {
+    load $name -silent
+    set parameters [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
+        [list w $width l 0.15 guard 0 topc 0]]
+    sky130::sky130_fd_pr__nfet_01v8_draw $parameters
+    box values -20000 -20000 20000 20000
+    select area pc
+    set contact [select bbox]
+    box values -20000 -20000 0 20000
+    select area ndiffc
+    set pin [select bbox]
+    select clear
+    set gateY [expr {([lindex $contact 1] + [lindex $contact 3]) / 2}]
+    # pin x and the pin contact's top, both from the gate contact centre
+    return [list [expr {-([lindex $pin 0] + [lindex $pin 2]) / 2 / 200.0}] \
+        [expr {([lindex $pin 3] - $gateY) / 200.0}] $gateY]
+}
+
+# ----------------------------------------------------------------------------
+# Build
+# ----------------------------------------------------------------------------
+proc draw_layout {} {
+    foreach name {pitchX pitchY rows ringColumn unitSide halfSide plateSide
+                  plateGrid plateRow plateStart slot track busPitch busWidth
+                  gatePitch
+                  yGate yTap yTConn yLineA yLinePA yLinePB yStack yBus0 yBottom
+                  out} {
+        upvar #0 $name $name
+    }
+
+    snap internal
+    drc off
+    file mkdir $out
+    # a stale .mag beside the output would be loaded in place of a new cell
+    foreach stale [glob -nocomplain [file join $out *.mag] [file join $out *.gds]] {
+        file delete $stale
+    }
+    cd $out
+
+    set offset(unit)  [capacitor_cell etamir_scres_unit  $unitSide  40]
+    set offset(half)  [capacitor_cell etamir_scres_half  $halfSide  70]
+    set offset(plate) [capacitor_cell etamir_scres_plate $plateSide 8]
+    foreach width {0.42 0.75 1.5 2 3 4} {
+        set cell etamir_scres_nfet_[string map {. p} $width]
+        set device($width) [concat $cell [transistor_cell $cell $width]]
+    }
+
+    load etamir_scres -silent
+    box values 0 0 0 0
+
+    # ------------------------------------------------------------------------
+    # Bus rows, bottom up
+    # ------------------------------------------------------------------------
+    # Each bank's row lies between two rows of the other bank, which are
+    # grounded while it is connected.
+    set busRows {{THA THB} {T0B1 T0A2} {T0A1 T0B2} T1A T1B T2A T2B T3A T3B
+                 T4A T4B T5A T5B T6A T6B PA PB}
+    # The plate-node rows run the full width, so they get wider gaps; bit 6
+    # of bank A gets one below it to match bank B under the plate nodes.
+    set y $yBus0
+    foreach row $busRows {
+        if {$row in {T6A PA PB}} {
+            set y [expr {$y + 0.6}]
+        }
+        foreach net $row {
+            set busY($net) $y
+            set vias($net) {}
+        }
+        set y [expr {$y + $busPitch}]
+    }
+    set yBusTop [expr {$y - $busPitch + $busWidth / 2}]
+
+    # Array rows: the lowest capacitor clears the buses by the MIM rule to
+    # unrelated metal 3 (1.34 um).
+    set capBottom [expr {$yBusTop + 2.0}]
+    set yRow0 [expr {$capBottom + $unitSide / 2 + $pitchY}]
+    set plateBottom [expr {$capBottom + $plateSide / 2}]
+    set capTop [expr {$plateBottom + 3 * $plateRow + $plateSide / 2}]
+    set planeBottom [expr {$yBusTop + $busPitch - $busWidth + 0.6}]
+    set planeTop [expr {$capTop + 0.3}]
+    set planeEdge [expr {$plateStart + 3 * $plateGrid + $plateSide / 2 + 2.2}]
+
+    # ------------------------------------------------------------------------
+    # Unit grid
+    # ------------------------------------------------------------------------
+    # Columns -4 to 4 hold the half units, bit 0 and bits 1 to 3, split
+    # between the banks so that each bank's cells of a bit have the array's
+    # centroid. Columns 5 to 18 of each side hold whole columns of bits 4 to
+    # 6, MSBs outside, mirrored about the centre.
+    set centre {
+         0 {3 THA 4 THB}
+        -1 {3 T0A1 4 T0B1}                       1 {3 T0B2 4 T0A2}
+        -2 {3 T1A 4 T1B}                         2 {3 T1B 4 T1A}
+        -3 {0 T2A 7 T2A 3 T2B 4 T2B}             3 {0 T2B 7 T2B 3 T2A 4 T2A}
+        -4 {0 T3A 1 T3A 6 T3A 7 T3A 2 T3B 3 T3B 4 T3B 5 T3B}
+         4 {0 T3B 1 T3B 6 T3B 7 T3B 2 T3A 3 T3A 4 T3A 5 T3A}
+    }
+    set outerNet {
+        0 THA -1 T0A1 1 T0B2 -2 T1A 2 T1B -3 T2A 3 T2B -4 T3A 4 T3B
+    }
+    set small {THA THB T0A1 T0A2 T0B1 T0B2}
+    set topRow [expr {$rows - 1}]
+
+    for {set column -$ringColumn} {$column <= $ringColumn} {incr column} {
+        set side [expr {$column < 0 ? -1 : 1}]
+        set x [expr {$column * $pitchX}]
+        set outerSlot [expr {$x + $side * $slot}]
+        set innerSlot [expr {$x - $side * $slot}]
+        set nets {}
+        if {abs($column) == $ringColumn} {
+        } elseif {abs($column) <= 4} {
+            set nets [dict get $centre $column]
+        } else {
+            # banks run A B, A B B A and A B B A A B B A outwards, so
+            # fewer columns face a column of the other bank
+            set position [expr {abs($column) - 5}]
+            if {$position < 2} {
+                set bit 4
+            } elseif {$position < 6} {
+                set bit 5
+                incr position -2
+            } else {
+                set bit 6
+                incr position -6
+            }
+            set bank [expr {$position % 4 in {0 3} ? "A" : "B"}]
+            for {set row 0} {$row < $rows} {incr row} {
+                lappend nets $row T$bit$bank
+            }
+        }
+
+        for {set row -1} {$row <= $rows} {incr row} {
+            set y [expr {$yRow0 + $row * $pitchY}]
+            set net ""
+            if {[dict exists $nets $row]} {
+                set net [dict get $nets $row]
+            }
+            set kind [expr {$net in $small ? "half" : "unit"}]
+            box values 0 0 0 0
+            getcell etamir_scres_$kind child 0 0 parent \
+                [expr {[to_internal $x] + [lindex $offset($kind) 0]}] \
+                [expr {[to_internal $y] + [lindex $offset($kind) 1]}]
+            if {$net eq ""} {
+                # dummy: top plate to the plane through the gap below
+                paint_vline m4 $x [expr {$y - 1.415}] [expr {$y - 0.6}] $track
+                paint_square via3 $x [expr {$y - 1.25}] 0.32
+            }
+        }
+
+        if {abs($column) > 4 && abs($column) < $ringColumn} {
+            # whole column: strap over the pads, jog to the outer slot
+            set net [dict get $nets 0]
+            paint_vline m4 $x [expr {$yRow0 - 1.05}] \
+                [expr {$yRow0 + $topRow * $pitchY}] 0.5
+            paint_rect m4 $x [expr {$yRow0 - 1.05}] \
+                [expr {$outerSlot + $side * $track / 2}] [expr {$yRow0 - 0.4}]
+            paint_vline m4 $outerSlot [expr {$busY($net) - 0.165}] \
+                [expr {$yRow0 - 0.4}] $track
+            lappend vias($net) $outerSlot
+        } elseif {abs($column) <= 4} {
+            # mixed column: each net has its own slot and stubs
+            set outer [dict get $outerNet $column]
+            foreach net [lsort -unique [dict values $nets]] {
+                if {$column == 0} {
+                    set slotX [expr {$net eq $outer ? -$slot : $slot}]
+                } else {
+                    set slotX [expr {$net eq $outer ? $outerSlot : $innerSlot}]
+                }
+                set top -1e9
+                dict for {row cellNet} $nets {
+                    if {$cellNet ne $net} continue
+                    set y [expr {$yRow0 + $row * $pitchY}]
+                    paint_rect m4 $x [expr {$y - 0.2}] \
+                        [expr {$slotX + ($slotX > $x ? 1 : -1) * $track / 2}] \
+                        [expr {$y + 0.2}]
+                    set top [expr {max($top, $y + 0.2)}]
+                }
+                # Tracks of bit 0 and the half unit all start at row 4,
+                # so every half cell sees the same route.
+                if {$net in $small} {
+                    set top [expr {$yRow0 + 4 * $pitchY + 0.2}]
+                }
+                paint_vline m4 $slotX [expr {$busY($net) - 0.165}] $top $track
+                lappend vias($net) $slotX
+            }
+        }
+    }
+
+    # ------------------------------------------------------------------------
+    # Fixed plates, four by four at each end
+    # ------------------------------------------------------------------------
+    # Each plate column belongs to one bank and is strapped over its pads.
+    # The columns run A B B A on the left and B A A B on the right, so both
+    # banks have the array's centroid and the same spread.
+    foreach side {-1 1} banks {{A B B A} {B A A B}} {
+        for {set j 0} {$j < 4} {incr j} {
+            set x [expr {$side * ($plateStart + $j * $plateGrid)}]
+            set net P[lindex $banks $j]
+            for {set row 0} {$row < 4} {incr row} {
+                set y [expr {$plateBottom + $row * $plateRow}]
+                box values 0 0 0 0
+                getcell etamir_scres_plate child 0 0 parent \
+                    [expr {[to_internal $x] + [lindex $offset(plate) 0]}] \
+                    [expr {[to_internal $y] + [lindex $offset(plate) 1]}]
+            }
+            paint_vline m4 $x [expr {$busY($net) - 0.165}] \
+                [expr {$plateBottom + 3 * $plateRow}] 0.5
+            lappend vias($net) $x
+        }
+    }
+
+    # Bottom-plate plane
+    paint_rect m3 [expr {-$planeEdge}] $planeBottom $planeEdge $planeTop
+
+    # ------------------------------------------------------------------------
+    # Switch row
+    # ------------------------------------------------------------------------
+    # Each entry: x, width, gate, inner pin, outer pin (inner faces the
+    # centre). Bit 0 and the half unit sit at a 1.4 um pitch under their
+    # columns, the rest at the array's column centres.
+    set switches {}
+    foreach side {-1 1} own {A B} cluster {{THA T0B1 T0A1} {THB T0A2 T0B2}} {
+        set position 0.7
+        foreach net $cluster {
+            regexp {^T[H0]([AB])} $net -> bank
+            set gate [expr {[string index $net 1] eq "H" ? "HALF" : "CODE0"}]
+            lappend switches [list [expr {$side * $position}] 0.42 $gate \
+                P$bank $net]
+            lappend switches [list [expr {$side * ($position + 1.4)}] 0.42 \
+                GND$bank $net VSS]
+            set position [expr {$position + 2.8}]
+        }
+
+        set column 4
+        foreach bit {1 2 3 4 5 6} width {0.42 0.42 0.75 1.5 3 3} {
+            set net T$bit$own
+            set fingers [expr {$bit == 6 ? 2 : 1}]
+            for {set finger 0} {$finger < $fingers} {incr finger} {
+                lappend switches [list [expr {$side * $column * $pitchX}] \
+                    $width CODE$bit P$own $net]
+                incr column
+            }
+            lappend switches [list [expr {$side * $column * $pitchX}] \
+                0.42 GND$own $net VSS]
+            incr column
+        }
+        lappend switches [list [expr {$side * $column * $pitchX}] 2 \
+            GND$own P$own VSS]
+        incr column
+        for {set finger 0} {$finger < 4} {incr finger} {
+            lappend switches [list [expr {$side * $column * $pitchX}] 4 \
+                PHI$own P$own A]
+            incr column
+        }
+    }
+
+    set gateRows {GNDA GNDB PHI CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 HALF}
+    foreach gate $gateRows {
+        set gateTaps($gate) {}
+    }
+    set lineTaps(A) {}
+    set lineTaps(PA) {}
+    set lineTaps(PB) {}
+    set lineY(A)  $yLineA
+    set lineY(PA) $yLinePA
+    set lineY(PB) $yLinePB
+
+    set previous ""
+    foreach entry $switches {
+        lassign $entry x width gate inner outer
+        lassign $device($width) cell pinX pinTop gateOffset
+        set side [expr {$x < 0 ? -1 : 1}]
+        box values 0 0 0 0
+        getcell $cell child 0 0 parent [to_internal $x] \
+            [expr {[to_internal $yGate] - $gateOffset}]
+        set innerX [expr {$x - $side * $pinX}]
+        set outerX [expr {$x + $side * $pinX}]
+        set pinY [expr {$yGate + $pinTop - 0.1}]
+
+        # gate to its row below
+        set row [lsearch $gateRows [string map {PHIA PHI PHIB PHI} $gate]]
+        set rowY [expr {$yGate - 1.0 - $row * $gatePitch}]
+        paint_vline m1 $x $rowY $yGate 0.23
+        via_stack $x $rowY m1 m2
+        lappend gateTaps([lindex $gateRows $row]) [list $x $gate]
+
+        # pins
+        foreach pin [list $inner $outer] pinAt [list $innerX $outerX] {
+            if {$pin eq "VSS"} {
+                paint_vline li $pinAt $pinY [expr {$yTap + 0.1}] 0.17
+            } elseif {$pin in {A PA PB}} {
+                paint_vline m1 $pinAt $pinY $lineY($pin) 0.23
+                via_stack $pinAt $lineY($pin) m1 m2
+                lappend lineTaps($pin) $pinAt
+            } elseif {$pin eq $inner} {
+                # grounding switch: meets its series switch at yTConn
+                paint_vline m1 $pinAt $pinY $yTConn 0.23
+                paint_hline m1 $yTConn $pinAt $previous 0.23
+            } else {
+                # series switch: stack up to the net's drop
+                paint_vline m1 $pinAt $pinY $yStack 0.23
+                via_stack $pinAt $yStack m1 m4
+                paint_vline m4 $pinAt [expr {$yStack - 0.165}] \
+                    [expr {$busY($pin) + 0.165}] $track
+                lappend vias($pin) $pinAt
+                set previous $pinAt
+            }
+        }
+    }
+
+    # Plate-node drops from the buses to the lines
+    foreach net {PA PB} columns {{-5 -13} {5 13}} {
+        foreach column $columns {
+            set x [expr {$column * $pitchX}]
+            paint_vline m4 $x [expr {$lineY($net) - 0.165}] \
+                [expr {$busY($net) + 0.165}] $track
+            via_stack $x $lineY($net) m2 m4
+            lappend vias($net) $x
+            lappend lineTaps($net) $x
+        }
+    }
+
+    # Lines of node A and the plate nodes
+    foreach net {A PA PB} {
+        set taps [lsort -real $lineTaps($net)]
+        paint_hline m2 $lineY($net) [expr {[lindex $taps 0] - 0.2}] \
+            [expr {[lindex $taps end] + 0.2}] 0.3
+    }
+
+    # ------------------------------------------------------------------------
+    # Buses
+    # ------------------------------------------------------------------------
+    # Bit 0 and the half unit get buses of one length, so each half cell
+    # carries the same metal.
+    set smallLength 0
+    foreach net $small {
+        set span [expr {[tcl::mathfunc::max {*}$vias($net)] \
+            - [tcl::mathfunc::min {*}$vias($net)]}]
+        set smallLength [expr {max($smallLength, $span)}]
+    }
+    foreach net [array names vias] {
+        set left  [tcl::mathfunc::min {*}$vias($net)]
+        set right [tcl::mathfunc::max {*}$vias($net)]
+        if {$net in $small} {
+            if {$left < 0} {
+                set left [expr {$right - $smallLength}]
+            } else {
+                set right [expr {$left + $smallLength}]
+            }
+        }
+        paint_hline m3 $busY($net) [expr {$left - 0.25}] [expr {$right + 0.25}] \
+            $busWidth
+        foreach x $vias($net) {
+            paint_square m3 $x $busY($net) 0.5
+            paint_square via3 $x $busY($net) 0.32
+        }
+    }
+
+    # ------------------------------------------------------------------------
+    # Gate rows and the substrate tap
+    # ------------------------------------------------------------------------
+    set ports {
+        GNDA -9.8 PHIA -12.6 CODE0 -15.4 CODE2 -18.2 CODE4 -21.0 CODE6 -23.8
+        GNDB  9.8 PHIB  12.6 CODE1  15.4 CODE3  18.2 CODE5  21.0 HALF  23.8
+    }
+    foreach {port x} $ports {
+        set row [lsearch $gateRows [string map {PHIA PHI PHIB PHI} $port]]
+        lappend gateTaps([lindex $gateRows $row]) [list $x $port]
+    }
+    foreach gate $gateRows {
+        set row [lsearch $gateRows $gate]
+        set rowY [expr {$yGate - 1.0 - $row * $gatePitch}]
+        # PHIA and PHIB share a row, split at the centre
+        foreach part {left right} {
+            set xs {}
+            foreach tap $gateTaps($gate) {
+                lassign $tap x name
+                if {$gate ne "PHI" || ($x < 0) == ($part eq "left")} {
+                    lappend xs $x
+                }
+            }
+            if {[llength $xs] == 0} continue
+            paint_hline m2 $rowY [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] 0.3
+            if {$gate ne "PHI"} break
+        }
+    }
+    foreach {port x} $ports {
+        set row [lsearch $gateRows [string map {PHIA PHI PHIB PHI} $port]]
+        set rowY [expr {$yGate - 1.0 - $row * $gatePitch}]
+        via_stack $x $rowY m2 m3
+        paint_vline m3 $x $yBottom $rowY 0.3
+    }
+
+    # Tap row: p+ strip with its local interconnect rail
+    paint_rect psd -59.0 [expr {$yTap - 0.3}] 59.0 [expr {$yTap + 0.3}]
+    paint_rect psc -58.8 [expr {$yTap - 0.085}] 58.8 [expr {$yTap + 0.085}]
+    paint_rect li  -59.0 [expr {$yTap - 0.15}] 59.0 [expr {$yTap + 0.15}]
+
+    # VSS: plane down to the tap rail under the dummies of columns -3 and
+    # 3, clear of the bit 0 and half-unit drops
+    set yPlaneVia [expr {$capBottom - 0.44}]
+    foreach x {-8.4 8.4} {
+        paint_vline m4 $x [expr {$yTap - 0.165}] [expr {$yPlaneVia + 0.165}] $track
+        paint_square via3 $x $yPlaneVia 0.32
+        via_stack $x $yTap li m4
+    }
+    paint_vline m3 8.4 $yBottom $yTap 0.3
+
+    # Node A port
+    via_stack 1.4 $yLineA m2 m3
+    paint_vline m3 1.4 $yBottom $yLineA 0.3
+
+    # ------------------------------------------------------------------------
+    # Ports
+    # ------------------------------------------------------------------------
+    foreach {port x} [concat $ports {A 1.4 VSS 8.4}] {
+        paint_rect m3 [expr {$x - 0.15}] $yBottom [expr {$x + 0.15}] \
+            [expr {$yBottom + 0.3}]
+        label $port c m3
+    }
+
+    select top cell
+    set area [box values]
+    puts [format "etamir_scres: %.2f x %.2f um" \
+        [expr {([lindex $area 2] - [lindex $area 0]) / 200.0}] \
+        [expr {([lindex $area 3] - [lindex $area 1]) / 200.0}]]
+
+    gds write etamir_scres.gds
+    if {![file exists etamir_scres.gds]} {
+        error "no GDS was written"
+    }
+}
+
+if {[catch draw_layout message]} {
+    puts stderr "etamir_scres.tcl: $message"
+    puts stderr $::errorInfo
+    exit 1
+}
+quit -noprompt

@@ -1,0 +1,146 @@
+# ============================================================================
+# averaged.tcl    Averaged switched resistor and settled starting points
+# ============================================================================
+
+namespace eval averaged {}
+
+# ----------------------------------------------------------------------------
+# Averaged resistor
+# ----------------------------------------------------------------------------
+# A leaving bank carries node A's value at the end of its period, half a
+# sawtooth above the average that the loop holds, so the DC value of the two
+# banks is (1 - Cs / (2 (CB + Cs))) / (Cs f).
+proc averaged::resistance {cs cb clock} {
+    foreach {name value} [list cs $cs cb $cb clock $clock] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "averaged resistor: $name '$value' is not a positive number"
+        }
+    }
+    return [expr {(1.0 - $cs / (2.0 * ($cb + $cs))) / ($cs * $clock)}]
+}
+
+# Capacitance beside CB that puts the averaged node's pole, 1/(2 pi R C),
+# where the switched node's pole lies, f ln(1 + Cs/CB) / (2 pi)
+proc averaged::pole_capacitance {cs cb clock resistance} {
+    set total [expr {1.0 / ($resistance * $clock * log(1.0 + $cs / $cb))}]
+    if {$total <= $cb} {
+        error "averaged node needs [expr {$total * 1e12}] pF, less than CB"
+    }
+    return [expr {$total - $cb}]
+}
+
+# Length of a 1 um wide res_high_po for a target value, from the values
+# measured at 20 and 60 um, which carry the head resistance
+proc averaged::length {r20 r60 target} {
+    set perMicron [expr {($r60 - $r20) / 40.0}]
+    if {$perMicron <= 0} {
+        error "kit resistor reads $r20 Ohm at 20 um and $r60 Ohm at 60 um"
+    }
+    set length [expr {20.0 + ($target - $r20) / $perMicron}]
+    if {$length < 1.0} {
+        error "averaged resistor of $target Ohm needs length $length um"
+    }
+    return $length
+}
+
+# ----------------------------------------------------------------------------
+# Parts at a corner
+# ----------------------------------------------------------------------------
+# Cs of bank A seen from node A with its series switch closed, CB from its
+# line in the core, and the kit resistor at two lengths. includes brings in
+# the models and cells, cbLine is the core's CB element.
+proc averaged::parts_deck {includes cbLine code half} {
+    set cb [join [lreplace [regexp -all -inline {\S+} $cbLine] 1 2 CBT 0]]
+    set bits ""
+    for {set bit 0} {$bit < 7} {incr bit} {
+        append bits "VB$bit B$bit 0 [expr {($code >> $bit) & 1 ? "{dvdd}" : 0}]\n"
+    }
+    set halfLevel [expr {$half ? "{dvdd}" : 0}]
+    return [subst -nocommands {* parts of the averaged loop
+$includes
+VA A 0 dc 0.5 ac 1
+VPA PHIA 0 {vdd}
+VPB PHIB 0 0
+VGA GNDA 0 0
+VGB GNDB 0 {vdd}
+${bits}VH HALF 0 $halfLevel
+XSC A 0 PHIA PHIB GNDA GNDB B0 B1 B2 B3 B4 B5 B6 HALF etamir_scres
+VCB CBT 0 dc 0 ac 1
+$cb
+VR R 0 1
+XR1 R R1 0 sky130_fd_pr__res_high_po w=1 l=20
+VR1 R1 0 0
+XR2 R R2 0 sky130_fd_pr__res_high_po w=1 l=60
+VR2 R2 0 0
+.control
+ac lin 1 1e6 1e6
+let cs = abs(i(VA)) / (2 * pi * 1e6)
+let cb = abs(i(VCB)) / (2 * pi * 1e6)
+echo "cs_f = \$&cs"
+echo "cb_f = \$&cb"
+op
+let r20 = 1 / i(VR1)
+let r60 = 1 / i(VR2)
+echo "r20_ohm = \$&r20"
+echo "r60_ohm = \$&r60"
+.endc
+.end}]
+}
+
+# ----------------------------------------------------------------------------
+# Settled starting point
+# ----------------------------------------------------------------------------
+# The netlist text without one subcircuit, so that a stand-in can take its
+# name
+proc averaged::without_cell {text cell} {
+    set kept {}
+    set inside 0
+    set count 0
+    foreach line [split $text "\n"] {
+        if {!$inside && [regexp -nocase "^\\s*\\.subckt\\s+$cell\\s" $line]} {
+            set inside 1
+            incr count
+        } elseif {$inside && [regexp -nocase {^\s*\.ends} $line]} {
+            set inside 0
+        } elseif {!$inside} {
+            lappend kept $line
+        }
+    }
+    if {$count != 1 || $inside} {
+        error "netlist holds $count whole definitions of $cell, not one"
+    }
+    return [join $kept "\n"]
+}
+
+# etamir_scres replaced by the averaged kit resistor, for the operating point
+# from which clocked runs start
+proc averaged::stand_in {length} {
+    return [format {.subckt etamir_scres A VSS PHIA PHIB GNDA GNDB CODE0 CODE1 CODE2 CODE3 CODE4
++ CODE5 CODE6 HALF
+XR A VSS VSS sky130_fd_pr__res_high_po w=1 l=%.3f
+.ends etamir_scres} $length]
+}
+
+# Turns the node voltages that ngspice prints after "print all" into .ic
+# lines for the nodes under prefix. The switched resistor's own nodes are
+# left free.
+proc averaged::initial_conditions {text prefix} {
+    set lines {}
+    set escaped [string map {. \\.} $prefix]
+    foreach line [split $text "\n"] {
+        if {![regexp "^\\s*(${escaped}\[^\\s=#\]+)\\s*=\\s*(\\S+)\\s*\$" $line -> node value]} {
+            continue
+        }
+        if {[string match -nocase "*.xsc.*" $node]} {
+            continue
+        }
+        if {![string is double -strict $value]} {
+            error "node $node reads '$value' at the averaged operating point"
+        }
+        lappend lines ".ic v($node)=$value"
+    }
+    if {[llength $lines] == 0} {
+        error "no node under $prefix in the averaged operating point"
+    }
+    return [join $lines "\n"]
+}
