@@ -43,6 +43,10 @@ check: build test signoff
 typical:
 	$(SIGNOFF) sim signoff/etamir.toml main --corner tt
 
+# AVDD ripple at 10 kHz on the clocked core, about 15 CPU minutes a corner
+supply-slow:
+	$(SIGNOFF) sim signoff/etamir.toml supply_slow --corner tt
+
 clean:
 	rm -rf build
 

@@ -1,8 +1,9 @@
 * Etamir slew: error amplifier pulling the gate line down from AVDD
 
 * The OTA drives the real tree with node A held by a source, and INP steps
-* from 100 mV above VREF to 100 mV below it, as node A sits after power-down
-* release. The gate line leaves AVDD as it does at wake-up, boost included.
+* from 100 mV above VREF to 0 V, where the switched resistor leaves node A
+* after power-down release. A step to 100 mV below VREF does not arm the
+* boost. The gate line leaves AVDD as it does at wake-up, boost included.
 * Slew is taken between AVDD - 0.1 V and AVDD - 0.9 V, and the delay from
 * the step to AVDD - 0.9 V.
 VAVDD AVDD 0 {vdd}
@@ -11,7 +12,7 @@ VENB  ENB  0 0
 VREFS REFS 0 0.5
 RREF  REFS VREF 1k
 CREF  VREF 0 10p
-VINP  INPS 0 pwl(0 0.6 5u 0.6 5.001u 0.4)
+VINP  INPS 0 pwl(0 0.6 5u 0.6 5.001u 0)
 RINP  INPS INP 1k
 VNA   NA   0 0.5
 XOTA AVDD 0 INP VREF GL EN ENB etamir_ota

@@ -12,7 +12,7 @@ VST STBS 0 0
 
 .control
 save i(VO0) i(VO1) i(VO2) i(VO3)
-tran 1n 52u 0 1n
+tran 0.5n 52u 0 0.5n
 foreach out 0 1 2 3
   meas tran idle avg i(VO$out) from=20u to=25u
   meas tran iavg avg i(VO$out) from=50u to=52u

@@ -11,7 +11,8 @@ VST STBS 0 0
 
 .control
 save v(PDN) i(VO0) i(VO1) i(VO2) i(VO3)
-tran 1n 41u 0 1n
+* 0.5 ns steps, as every clocked run of the core
+tran 0.5n 41u 0 0.5n
 linearize v(PDN) i(VO0) i(VO1) i(VO2) i(VO3)
 let pd_n = v(PDN)
 let iout0 = i(VO0)

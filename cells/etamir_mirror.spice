@@ -26,14 +26,17 @@ XMO3  SO3   GL  AVDD AVDD sky130_fd_pr__pfet_01v8     w=75    l=11.5 ad=21.75 as
 * Cascodes
 * ----------------------------------------------------------------------------
 
-* LVT 40/2: V_DSsat 0.11 to 0.17 V leaves 0.25 V of margin at 1.0 V out,
-* 1.62 V, ss -40 C, and L = 2 um keeps the 0.2 to 1.0 V swing under 0.1%.
-XCR0  NA    VC  SR0  AVDD sky130_fd_pr__pfet_01v8_lvt w=40    l=2    ad=11.6  as=11.6  pd=80.58  ps=80.58
-XCR1  NA    VC  SR1  AVDD sky130_fd_pr__pfet_01v8_lvt w=40    l=2    ad=11.6  as=11.6  pd=80.58  ps=80.58
-XCO0  IOUT0 VC  SO0  AVDD sky130_fd_pr__pfet_01v8_lvt w=40    l=2    ad=11.6  as=11.6  pd=80.58  ps=80.58
-XCO1  IOUT1 VC  SO1  AVDD sky130_fd_pr__pfet_01v8_lvt w=40    l=2    ad=11.6  as=11.6  pd=80.58  ps=80.58
-XCO2  IOUT2 VC  SO2  AVDD sky130_fd_pr__pfet_01v8_lvt w=40    l=2    ad=11.6  as=11.6  pd=80.58  ps=80.58
-XCO3  IOUT3 VC  SO3  AVDD sky130_fd_pr__pfet_01v8_lvt w=40    l=2    ad=11.6  as=11.6  pd=80.58  ps=80.58
+* LVT 20/2 in two fingers around a shared drain: V_DSsat 0.15 to 0.23 V, and
+* L = 2 um keeps the 0.2 to 1.0 V swing under 0.1%. A cascode's drain
+* capacitance to AVDD and VC carries AVDD ripple straight into its output
+* (0.3 uA p-p per 100 mV at 20 MHz for a 40 um single finger), so the
+* width is halved and the drain shared.
+XCR0  NA    VC  SR0  AVDD sky130_fd_pr__pfet_01v8_lvt w=20    l=2    nf=2 ad=2.9 as=5.8 pd=10.58 ps=21.16
+XCR1  NA    VC  SR1  AVDD sky130_fd_pr__pfet_01v8_lvt w=20    l=2    nf=2 ad=2.9 as=5.8 pd=10.58 ps=21.16
+XCO0  IOUT0 VC  SO0  AVDD sky130_fd_pr__pfet_01v8_lvt w=20    l=2    nf=2 ad=2.9 as=5.8 pd=10.58 ps=21.16
+XCO1  IOUT1 VC  SO1  AVDD sky130_fd_pr__pfet_01v8_lvt w=20    l=2    nf=2 ad=2.9 as=5.8 pd=10.58 ps=21.16
+XCO2  IOUT2 VC  SO2  AVDD sky130_fd_pr__pfet_01v8_lvt w=20    l=2    nf=2 ad=2.9 as=5.8 pd=10.58 ps=21.16
+XCO3  IOUT3 VC  SO3  AVDD sky130_fd_pr__pfet_01v8_lvt w=20    l=2    nf=2 ad=2.9 as=5.8 pd=10.58 ps=21.16
 
 * ----------------------------------------------------------------------------
 * Cascode bias
@@ -51,9 +54,14 @@ XNS   VC    DB  NE   VSS  sky130_fd_pr__nfet_01v8     w=4     l=2    ad=1.16  as
 * enable in series with the sink, small drop at 2.5 uA
 XNE   NE    EN  VSS  VSS  sky130_fd_pr__nfet_01v8     w=4     l=0.5  ad=1.16  as=1.16  pd=8.58   ps=8.58
 
-* Weak LVT diode, W/L 0.375 at 2.5 uA. Its V_SG exceeds the cascode's by
-* enough to hold the unit drains 0.09 V or more above V_DSsat at every corner.
-XCB   VC    VC  AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=1.5   l=4    ad=0.435 as=0.435 pd=3.58   ps=3.58
+* Weak LVT diode, W/L 0.3 at 2.5 uA. Its V_SG exceeds the cascode's by
+* enough to hold the unit drains 0.08 V or more above V_DSsat at slow_cold
+* and the cascodes in saturation at 1.0 V out, ff, 1.98 V.
+XCB   VC    VC  AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=1.5   l=5    ad=0.435 as=0.435 pd=3.58   ps=3.58
+
+* VC bypass to AVDD, 2 pF. The cascode gates then follow AVDD at 20 MHz
+* instead of being held by the drain capacitance of six cascodes.
+XCVC  VC    AVDD sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * ----------------------------------------------------------------------------
 * Power-down

@@ -98,12 +98,16 @@ proc core::settled_start {folder name header netlist settings} {
     return [averaged::initial_conditions $log xdut.]
 }
 
+# The clock generator's inner edges are not breakpoints. With a 1 ns step
+# limit they landed late and moved the output by up to 3% with AVDD, so
+# every clocked run of the core steps at 0.5 ns or less.
+#
 # A clocked run of the core from its settled start, for length seconds,
 # with each output's mean over the last window. Returns iout0_ua to
 # iout3_ua and any figures that more adds to the control block.
 proc core::settled_outputs {folder name header netlist settings length window {extra ""} {more ""} {wanted {}}} {
     set start [core::settled_start $folder $name $header $netlist $settings]
-    set control "save i(VO0) i(VO1) i(VO2) i(VO3) i(VAVDD) i(VDVDD)\ntran 1n $length 0 1n"
+    set control "save i(VO0) i(VO1) i(VO2) i(VO3) i(VAVDD) i(VDVDD)\ntran 0.5n $length 0 0.5n"
     for {set out 0} {$out < 4} {incr out} {
         append control "\nmeas tran mean$out avg i(VO$out) from=[expr {$length - $window}] to=$length"
         append control "\nlet iout${out}_ua = 1e6 * mean$out"

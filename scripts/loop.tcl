@@ -1,0 +1,139 @@
+# ============================================================================
+# loop.tcl    Averaged current loop for the loop benches
+# ============================================================================
+
+namespace eval loop {}
+
+set loop::clock 20e6
+
+# ----------------------------------------------------------------------------
+# Core elements
+# ----------------------------------------------------------------------------
+# An element line of the core with its first two nodes replaced
+proc loop::core_element {coreText name first second} {
+    if {![regexp -line "^$name\\s.*\$" $coreText line]} {
+        error "etamir_core.spice has no element $name"
+    }
+    set fields [regexp -all -inline {\S+} $line]
+    if {[llength $fields] < 4} {
+        error "element $name of etamir_core.spice is too short: $line"
+    }
+    return [join [lreplace $fields 1 2 $first $second]]
+}
+
+# Side of a square kit MIM of the given capacitance, scaled from the core's
+# CB at the same corner. cb is the capacitance measured for the whole CB
+# element, whose line gives the size and count of its plates. The edge
+# term is the kit's nominal 0.15 um, which moves the result by less than
+# 0.1% at corners for plates this large.
+proc loop::mim_side {cbLine cb capacitance} {
+    foreach key {w l} {
+        if {![regexp "\\m$key=(\[0-9.eE+-\]+)" $cbLine -> $key]} {
+            error "CB line has no $key: $cbLine"
+        }
+    }
+    set count 1
+    regexp {\mm=([0-9]+)} $cbLine -> count
+    foreach {name value} [list cb $cb capacitance $capacitance w $w l $l] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "MIM sizing: $name '$value' is not a positive number"
+        }
+    }
+    set edge 0.15
+    set plate [expr {$cb / $count}]
+    set area [expr {($w + $edge) * ($l + $edge) * $capacitance / $plate}]
+    set side [expr {sqrt($area) - $edge}]
+    if {$side < 1.0 || $side > 100.0} {
+        error "a MIM of [expr {$capacitance * 1e12}] pF needs a side of $side um"
+    }
+    return $side
+}
+
+# ----------------------------------------------------------------------------
+# Sizing at the corner
+# ----------------------------------------------------------------------------
+# Cs, CB and the kit resistor measured at the corner, then the averaged
+# resistor at its DC value and the MIM beside CB that puts the node pole at
+# f ln(1 + Cs/CB) / (2 pi). includes brings in the models and cells.
+proc loop::sizing {folder name includes coreText code} {
+    set cbLine [loop::core_element $coreText XCB A VSS]
+    set parts [spice::run $folder $name \
+        [averaged::parts_deck $includes $cbLine $code 1] {cs_f cb_f r20_ohm r60_ohm}]
+    dict with parts {}
+    set resistance [averaged::resistance $cs_f $cb_f $loop::clock]
+    set extra [averaged::pole_capacitance $cs_f $cb_f $loop::clock $resistance]
+    return [dict create cs $cs_f cb $cb_f resistance $resistance extra $extra \
+        length [averaged::length $r20_ohm $r60_ohm $resistance] \
+        side [loop::mim_side $cbLine $cb_f $extra]]
+}
+
+# ----------------------------------------------------------------------------
+# Averaged loop
+# ----------------------------------------------------------------------------
+# Error amplifier, mirror tree, CB with its MIM beside it, the core's wire
+# loads on A and GL, and the averaged resistor. The amplifier's INP is the
+# node given, A for a closed loop. Outputs are O0 to O3, VREF is driven
+# as in the fixture.
+proc loop::elements {coreText sizing input} {
+    set side [format %.3f [dict get $sizing side]]
+    set length [format %.3f [dict get $sizing length]]
+    set lines [list \
+        "VREFS VREFS 0 0.5" \
+        "RREF  VREFS VREF 1k" \
+        "CREF  VREF 0 10p" \
+        "XOTA AVDD 0 $input VREF GL EN ENB etamir_ota" \
+        "XMIR AVDD 0 GL A O0 O1 O2 O3 EN ENB etamir_mirror" \
+        [loop::core_element $coreText XCB A 0] \
+        "XCX A 0 sky130_fd_pr__cap_mim_m3_1 w=$side l=$side" \
+        [loop::core_element $coreText CWA A 0] \
+        [loop::core_element $coreText CWGL GL 0] \
+        "XR A 0 0 sky130_fd_pr__res_high_po w=1 l=$length"]
+    return [join $lines "\n"]
+}
+
+# ----------------------------------------------------------------------------
+# Clocked core
+# ----------------------------------------------------------------------------
+# Netlist text with the one element named replaced by a new line
+proc loop::replace_element {text name line} {
+    set count [regsub -all -line "^$name\\s.*\$" $text [string map {\\ \\\\ & \\&} $line] replaced]
+    if {$count != 1} {
+        error "netlist holds $count elements named $name, not one"
+    }
+    return $replaced
+}
+
+# The core in the fixture, powered up, with extra element lines and a
+# control block. parameters is the fixture's .param line.
+proc loop::core_deck {title includes coreFile parameters fixture extra control} {
+    return "* $title
+$includes
+.include $coreFile
+$parameters
+$fixture
+VPD PDNS 0 {dvdd}
+VST STBS 0 0
+$extra
+.control
+$control
+.endc
+.end"
+}
+
+# .ic lines for a settled start: the operating point of the same deck with
+# etamir_scres replaced by the averaged resistor of the given length.
+# header brings in the models, cellsText is the netlist of the cells.
+proc loop::settled_start {folder name header cellsText coreFile parameters fixture length} {
+    set averaged [file join $folder ${name}_cells.spice]
+    set handle [open $averaged w]
+    puts $handle [averaged::without_cell $cellsText etamir_scres]
+    puts $handle [averaged::stand_in $length]
+    close $handle
+    set deck [loop::core_deck "averaged operating point" "$header\n.include $averaged" \
+        $coreFile $parameters $fixture "" "op\nprint all\nlet done = 1\necho \"done = \$&done\""]
+    spice::run $folder $name $deck {done}
+    set handle [open [file join $folder $name.log] r]
+    set log [read $handle]
+    close $handle
+    return [averaged::initial_conditions $log xdut.]
+}
