@@ -6,10 +6,10 @@
 Etamir design notes
 =====================
 
-1 Design failures
-=================
+1 Design failures, first core
+=============================
 
-Each failure below was met while the blocks were designed, with its cause and its fix. Block runs were made in ngspice on the kit's typical, slow and fast models at the corners of the sign-off configuration.
+Each failure below was met while the blocks of the first core were designed, with its cause and its fix. The first core's clock generator, its single-bank switched resistor and its error amplifier's output stage have since been replaced (section 2). Block runs were made in ngspice on the kit's typical, slow and fast models at the corners of the sign-off configuration.
 
 1.1 Clock generator
 -------------------
@@ -87,13 +87,122 @@ Each failure below was met while the blocks were designed, with its cause and it
 
 **Drift runs on unsettled currents.** The drift bench read each condition 8 us after the operating point and saw up to 1.7% of change, part of which was settling that differs between conditions. Each condition now settles for 14 us.
 
-2 Simulation cost
+2 Design failures, two-bank core
+================================
+
+The second core replaces the single-bank switched resistor, its clock generator and the error amplifier's output stage. Each failure below was met while those blocks were designed, with its cause and its fix.
+
+2.1 Clock generator
+-------------------
+
+**Handover drift.** The handover moved 0.08 to 0.11 ns over temperature and AVDD at ss, because the two paths from the toggle stage to the series switches carried unequal PMOS and NMOS delay (a slow NAND pull-up and slave write in one, the driver PMOS in the other). A 2.4 um NAND pull-down, a 1.2 um slave write PMOS and a 6 um driver PMOS balance both sums, and the handover now moves 0.016 to 0.042 ns.
+
+**Current.** The first cut drew 10.2 uA. Minimum-size flip-flops and gates bring it to 8.3 uA at tt, of which the switch and route loads alone need 3.2 uA.
+
+**Both banks at release.** At ss with res and cap high, a supply that came up in power-down left both flip-flops in the same state, so both banks joined node A at release until the first edge. Power-down now sets bank A high and bank B low.
+
+**Static current from the first set.** The first set was a PMOS on the slave node that fought the keeper and drew 51.5 uA in power-down. NMOS sets against the weak keeper PMOS, with the clock held low by PDN, draw 1.4 nA at ff, 105 C, 1.98 V.
+
+**Gates overlap during a slow supply ramp.** Below about 1.16 V of AVDD a bank's series and grounding gates both reach up to 0.97 V at ss, -40 C, so node A is briefly tied to ground while the supply rises. It is left as it is, because an interlock would add a set-reset race at release, and it only draws current before the loop runs.
+
+2.2 Switched resistor and array
+-------------------------------
+
+**Trim range off centre on the drawn array.** With 1.44 pF of fixed plates, the extracted array gave 2.08 pF at code 64 at tt instead of the planned 1.84 pF, because its plate nodes carry about 100 fF of wiring and each bit's switches and routes add 20 to 300% to the smaller bits. At slow_cold code 0 already gave 9.5 uA, so the search would have ended near code 3. The fixed plates shrank from 6.56 to 6.05 um (90 to 77 fF, 1.23 pF a bank), and code 64 now gives 9.87 uA at tt (``signoff sim`` of the main bench, 0.5 ns steps).
+
+**Bank overlap.** With ideal phases on the extracted array, a 1 ns gap at each handover lowered the output by 0.31% and a 0.3 ns gap by 0.09%, while a 1 ns overlap lowered it by 14%, because the arriving bank, at 0 V, then shares the leaving bank's charge through switches of 0.3 ns. The clock generator therefore keeps both handovers within 0.1 ns of zero at every corner, where the output moves by less than 0.1%.
+
+**Unit grid too wide.** The first drawing had a unit grid 4 rows high and 190 um wide, whose long buses gave 210 fF on each plate node and 114 fF on bit 6. Eight rows, with the fixed plates in 4 by 4 blocks at the ends, cut this.
+
+**Top contact over the plane.** The generator's full-size metal 4 top contact over the bottom-plate plane added 69 fF to each plate node. Cutting it to a 0.5 um strip left about 82 fF of wiring.
+
+**Banks 0.14% apart.** The bus rows were ordered unevenly, so each bank saw different grounded neighbours. Ordering them A, B, A, B with matching gaps brought the banks to 0.08%.
+
+**Half unit at 0.53 LSB.** The ground connection's drop ran beside the half units' drops. Moving it to x = +/-8.4 um gave 0.505.
+
+**Stale cell on rebuild.** An old .mag in build/layout was loaded in place of the new cell. The script now deletes its old output before it starts.
+
+**Bit parasitics over budget.** The plan gives each bit's route and switch less than 10% of its capacitance. As extracted, bit 6 carries 17%, bit 5 20%, bit 4 24%, bit 3 45%, bit 2 86%, bit 1 140% and bit 0 about 300%. Magic counts about 0.37 fF per unit inside each capacitor's own outline, and the switches alone give 3% on bits 4 to 6 and 37% on bit 0, so the budget is out of reach as drawn. The search stays monotonic, the half unit stays half of bit 0 because bit 0 is built from half cells, and the largest step sets the trimmed error. The plate nodes carry 97 to 103 fF against the 40 to 100 fF budget.
+
+2.3 Error amplifier
+-------------------
+
+**Gate line lower than planned.** The mirror's V_SG is 1.15 to 1.35 V, so the gate line sits at 0.25 to 0.84 V, not at AVDD - 1.0 to AVDD - 0.45 V as planned. The 20 uA sink is cascoded in weak inversion to fit under it.
+
+**Ripple through the mirror itself.** Even with an ideal gate line, the mirror gave 2.2 to 3.6% p-p at 20 MHz, through the cascodes' drain capacitance and a cascode bias that lagged AVDD. Narrower two-finger cascodes and a 2 pF bypass from the cascode bias to AVDD bring it to 1.4%.
+
+**Sink gate coupling.** The sink's gate-drain capacitance coupled gate-line ripple onto its gate, 3% p-p at 450 kHz at slow_cold. The cascode removed it.
+
+**Bias moved with AVDD.** With 1 um NMOS in the beta multiplier, every current moved by up to 2% per 100 mV of AVDD. The pair is now 4 um long, and pbias, the sink bias and the sink-cascode bias each carry 1 pF of bypass.
+
+**Offset drift.** With an uncascoded load the offset moved 0.9 mV from -40 to 105 C, following the driver's V_SG. Load cascodes cut it to 0.44 mV at tt.
+
+**Boost overshoot.** A 4 uA boost turned the driver fully off, and the outputs overshot to seven times their value. A 2 uA boost keeps the driver on.
+
+**Margin at the passives-low crossing.** 8 pF of Miller capacitance gave 80 kHz of crossover at slow_cold and code 127, so it went to 7 pF. The crossing of ss transistors with res and cap low then had 50 deg, which a 45 kOhm zero resistor in the Miller branch raised to 57.7 deg.
+
+**AC sweep lost at slow_cold.** The supply sweep turned to noise above 3 kHz at slow_cold until ``pivrel=0.1`` was set in its deck.
+
+**Slew bench did not arm the boost.** A 100 mV step at INP left the boost off, so the slew bench now steps INP to 0 V, as node A sits after power-down.
+
+Left open in the block: the second pole lies at 1.6 to 2.3 MHz against a 2 MHz budget, because the driver's gm/I tops out near 17; the amplifier draws 27.4 uA against about 25 uA; and the crossover runs from 68 to 221 kHz at the crossings, outside 90 to 180 kHz, because GBW follows 1/(R Cc).
+
+2.4 Comparator
+--------------
+
+**Comparator offset at the hot corners.** The crossing runs gave 0.90 mV of offset sigma at ff, 105 C and 1.62 V and 1.79 mV at ff, 105 C, 1.98 V with res and cap high, and the fast_hot corner itself read 1.90 mV, against 0.50 mV at tt. At ff and 105 C the input pair gains little before the latch fires, so the 4 um^2 NMOS cross pair's own mismatch dominated. That pair went from 8/0.5 to 8/2 um. Offset sigma is now 0.35 mV at tt, 0.39 mV at slow_cold, 0.51 mV at fast_hot, 0.35 mV at ff, 105 C, 1.62 V and 0.49 mV at ff, 105 C, 1.98 V with res and cap high (30 samples each, ``signoff sim`` of the offset bench). A 0.01 mV input still decides in 21 ns at slow_cold, inside the 48 ns strobe. The case is kept as the project row comparator_offset_corners at slow_cold and fast_hot.
+
+2.5 Benches and simulation
+--------------------------
+
+**Clocked runs with a 1 ns step limit.** The clock generator's inner edges are not breakpoints of any source, so with a 1 ns step limit the switching of the banks landed at the wrong time. The output then moved by up to 3.5% between AVDD of 1.62, 1.8 and 1.98 V and sat 2 to 6% low, which first looked like a bank overlap and a supply dependence of the clock generator. With 0.25 ns steps the same core gave 9.882, 9.870 and 9.854 uA at 1.62, 1.8 and 1.98 V (tt, code 64, 10 us from the averaged start). Every clocked run of the core now steps at 0.5 ns. That still reads 0.15 to 0.2% below a 0.2 ns run at 1.98 V, 0.6% below it at code 99 and 0.75% below a 0.1 ns run at tt and code 64, while 0.25 ns lies within 0.05% of 0.1 ns. The supply and step benches step at 0.25 ns; the other clocked benches have not been moved to it yet.
+
+**Settled starts.** The first clocked runs started from a dead loop and spent 10 to 14 us waking up. Each settled run now first solves the operating point of the same core with the switched resistor replaced by a kit resistor of its DC value for the code, half unit and corner, and passes every node voltage of the core to the clocked run as initial conditions. The clocked average then starts within about 3% of its final value and settles to 0.02% in 5 us.
+
+**Control-block comparison read as a redirection.** A trim deck that chose the next code with ``let moved = code + 1 - 2 * (code > 126)`` failed, because ngspice's control language reads ``>`` as an output redirection. The choice is now an ``if`` block, and the trim tests cover the top code.
+
+**Subcircuit removal took the whole netlist.** The first removal of etamir_scres from the netlist, for the averaged start, used one regular expression whose leading greedy quantifier made the whole match greedy, so every cell after it went too. It is now a scan line by line, and a test checks that the other cells stay.
+
+3 Crossings
+===========
+
+Each block's shortest bench was run once at the crossings that the specification's ranges allow, outside CI, with the corners of review/crossings.toml (ff at 105 C and 1.62 V with res and cap low, ss at -40 C and 1.62 V with res and cap low, ff at 105 C and 1.98 V with res and cap high); slow and cold is the slow_cold corner itself. The table gives each result.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block and bench
+     - Crossing
+     - Result
+   * - etamir_comparator, ``offset`` (30 samples)
+     - ff, 105 C, 1.62 V; ss, res and cap low; ff, 1.98 V, res and cap high
+     - 1.79 mV sigma at ff, 1.98 V with res and cap high before the fix of section 2.4 (row missed); after it 0.35, 0.39 and 0.49 mV, and the case is kept as row comparator_offset_corners
+   * - etamir_ota with etamir_mirror, ``stab`` at codes 0 and 127
+     - ss, -40 C, 1.62 V, res and cap low; ff, 105 C, 1.62 V, res and cap high
+     - 57.7 and 70.1 deg at 221 and 195 kHz; 79.3 and 85.2 deg at 85 and 68 kHz; row met, crossover budget missed (section 2.3)
+   * - etamir_clkgen with etamir_levelup, ``clkgen``
+     - ff, 105 C, 1.62 V, res and cap high; ss, -40 C, 1.62 V, res and cap low
+     - handover drift 0.016 and 0.042 ns, grounding gaps at least 2.03 and 1.56 ns
+   * - etamir_scres, ``half``
+     - none
+     - not run at the crossings; the row holds at its three corners (0.505 LSB)
+   * - etamir_mirror, ``match``
+     - none
+     - not run at the crossings
+
+4 Simulation cost
 =================
 
-A clocked transient of the whole core (190 MOS devices, 20 MHz, 1 ns edges) costs about 4.5 CPU seconds per simulated microsecond at tt when it runs alone and about 6 when eight simulations share the machine. The figures come from the ``main`` and ``wake`` runs of the first whole ``signoff run`` (12 us in 75 s, 61 us in 380 s) and from a lone 20 us run of the core (90 s). That run took 30.5 minutes on eight cores and 211 CPU minutes in all. The whole run that ``.ci/run`` made on a clean clone of commit b4fe822 took 30.7 minutes and 220 CPU minutes, most of it in the thirteen trim searches (about 70 us of clocked core each) and the three drift runs (eleven runs of 14 us each). On a machine with two cores the same run would take about two hours.
+On the first core a clocked transient cost about 4.5 CPU seconds per simulated microsecond, and the whole run that ``.ci/run`` made on a clean clone of commit b4fe822 took 30.7 minutes and 220 CPU minutes.
 
-3 Review runs
+The two-bank core costs more for each simulated microsecond, because its clock generator has about 100 MOS devices and its clocked runs step at 0.5 ns (section 2.5). With the extracted array and ideal clock phases a run cost about 3 CPU seconds per microsecond at tt, and with the real clock generator and 1 ns steps about 8. The settled starts cut each settled run from 12 to 14 us to 6 us, the wake run from 61 to 41 us, the power-down run from 22 to 14 us and the late-clock run from 70 to 52 us, but the drift and duty benches now run a search each, and every search takes about 55 us of clocked core.
+
+The whole run that ``.ci/run`` made on a clean clone of commit 66ba8e7 took 56.7 minutes and 361 CPU minutes on eight cores (359 minutes of user time and 1.6 of system time), against a target of 150 CPU minutes and 30 minutes. On two cores it would not finish inside CI's 120 minutes. The fast_hot drift run did not finish inside its 30 minutes. Once the real-number model picks the code, each trimmed, drift and duty row needs only settled runs at that code, which removes about two thirds of the clocked time.
+
+5 Review runs
 =============
+
+The review runs below were made on the first core. ``make review`` has not been run on the two-bank core as a whole. Its clkgen bench was run by block (sections 2.1 and 3), and the step bench was run once at each of its two cases: at code 0 and fast_hot the clocked core overshoots by 5.5% and settles to 2% of the step in 3.5 us, and at code 127 and slow_cold it overshoots by 0.03% and settles in 5.2 us, which agrees with the stability bench's 68 and 84 deg.
 
 Two runs with no specification row of their own cover points of the review, made with ``make review`` (``signoff sim`` of the slew and phase benches at every corner).
 
