@@ -2,6 +2,8 @@
 # core.tcl    Core decks for command benches, settled starts
 # ============================================================================
 
+source [file join [file dirname [info script]] loop.tcl]
+
 namespace eval core {}
 
 set core::clock 20e6
@@ -82,20 +84,12 @@ proc core::settled_start {folder name header netlist settings} {
     set handle [open $netlist r]
     set cells [read $handle]
     close $handle
-    set averagedCells [file join $folder ${name}_averaged.spice]
-    set handle [open $averagedCells w]
-    puts $handle [averaged::without_cell $cells etamir_scres]
-    puts $handle [averaged::stand_in $length]
+    set handle [open [file join $core::rootDir benches fixture.spice] r]
+    set fixture [read $handle]
     close $handle
-
-    set deck [core::deck "averaged operating point" \
-        "$header\n.include $averagedCells" $settings \
-        "VPD PDNS 0 {dvdd}\nVST STBS 0 0" "op\nprint all\nlet done = 1\necho \"done = \$&done\""]
-    spice::run $folder ${name}_averaged $deck {done}
-    set handle [open [file join $folder ${name}_averaged.log] r]
-    set log [read $handle]
-    close $handle
-    return [averaged::initial_conditions $log xdut.]
+    return [loop::settled_start $folder ${name}_averaged $header $cells \
+        [file join $core::rootDir cells etamir_core.spice] [core::parameters $settings] \
+        $fixture $length]
 }
 
 # The clock generator's inner edges are not breakpoints. With a 1 ns step
