@@ -28,11 +28,12 @@ layout:
 test:
 	tclsh tests/run_tests.tcl
 
+# every configuration runs, and any that fails fails the target
 signoff:
-	@for config in $(CONFIGS); do \
+	@status=0; for config in $(CONFIGS); do \
 	    echo "== $(SIGNOFF) run $$config"; \
-	    $(SIGNOFF) run $$config || exit 1; \
-	done
+	    $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 check: build test signoff
 

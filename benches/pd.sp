@@ -10,7 +10,10 @@ VST STBS 0 0
 
 .control
 save i(VAVDD) i(VDVDD) i(VO0) i(VO1) i(VO2) i(VO3)
-tran 0.5n 14u 0 0.5n
+* Only the stopped clock's leakage is read, so the 40 cycles before it need
+* no fine steps
+option klu
+tran 1n 14u 0 5n
 meas tran iavdd avg i(VAVDD) from=10u to=14u
 meas tran idvdd avg i(VDVDD) from=10u to=14u
 meas tran iout avg i(VO0) from=10u to=14u

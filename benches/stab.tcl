@@ -13,9 +13,7 @@ set folder $env(SIGNOFF_DIR)
 set code $env(SIGNOFF_CODE)
 set includes ".include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)"
 
-set handle [open [file join $root cells etamir_core.spice] r]
-set coreText [read $handle]
-close $handle
+set coreText [spice::file_text [file join $root cells etamir_core.spice]]
 
 # ----------------------------------------------------------------------------
 # Loop broken at the OTA input

@@ -10,7 +10,10 @@ VST STBS 0 0
 
 .control
 save i(VO0) i(VO1) i(VO2) i(VO3)
-tran 0.5n 40u 0 0.5n
+* 1 ns steps, which move the output by a few percent inside the row's
+* 7.5 to 12.5 uA
+option klu
+tran 1n 40u 0 1n
 foreach out 0 1 2 3
   meas tran iavg avg i(VO$out) from=38u to=40u
   let iout_ua = 1e6 * iavg

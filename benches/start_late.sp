@@ -12,7 +12,10 @@ VST STBS 0 0
 
 .control
 save i(VO0) i(VO1) i(VO2) i(VO3)
-tran 0.5n 52u 0 0.5n
+* 1 ns steps, which move the output by a few percent inside the row's
+* 7.5 to 12.5 uA
+option klu
+tran 1n 52u 0 1n
 foreach out 0 1 2 3
   meas tran idle avg i(VO$out) from=20u to=25u
   meas tran iavg avg i(VO$out) from=50u to=52u

@@ -31,15 +31,9 @@ set tolerance 0.02
 set limit 0.25n
 
 set coreFile [file join $root cells etamir_core.spice]
-set handle [open $coreFile r]
-set coreText [read $handle]
-close $handle
-set handle [open [file join $root benches fixture.spice] r]
-set fixtureText [read $handle]
-close $handle
-set handle [open $env(SIGNOFF_NETLIST) r]
-set cellsText [read $handle]
-close $handle
+set coreText [spice::file_text $coreFile]
+set fixtureText [spice::file_text [file join $root benches fixture.spice]]
+set cellsText [spice::file_text $env(SIGNOFF_NETLIST)]
 
 set parameters ".param vo=0.5 vo0=0.5 rload0=100 tclk=0 nclk=0 width=24n word=$code\
 half=1 ramp=1 tramp=1n"
@@ -51,7 +45,7 @@ if {[catch {
     set initial [loop::settled_start $folder start $header $cellsText $coreFile \
         $parameters $fixture [dict get $sizing length]]
 
-    set control "save i(VO0)\ntran 1n $stop 0 $limit\nlet iout0 = i(VO0)\n"
+    set control "save i(VO0)\noption klu\ntran 1n $stop 0 $limit\nlet iout0 = i(VO0)\n"
     append control "set wr_singlescale\nset wr_vecnames\nwrdata step.txt iout0\n"
     append control "let done = 1\necho \"done = \$&done\""
     set deck [loop::core_deck "core with a VREF step" $includes $coreFile $parameters \

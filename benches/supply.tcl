@@ -31,15 +31,9 @@ if {[info exists env(SIGNOFF_CODE)]} { set code $env(SIGNOFF_CODE) }
 if {[info exists env(SIGNOFF_VOUT)]} { set vout $env(SIGNOFF_VOUT) }
 
 set coreFile [file join $root cells etamir_core.spice]
-set handle [open $coreFile r]
-set coreText [read $handle]
-close $handle
-set handle [open [file join $root benches fixture.spice] r]
-set fixtureText [read $handle]
-close $handle
-set handle [open $env(SIGNOFF_NETLIST) r]
-set cellsText [read $handle]
-close $handle
+set coreText [spice::file_text $coreFile]
+set fixtureText [spice::file_text [file join $root benches fixture.spice]]
+set cellsText [spice::file_text $env(SIGNOFF_NETLIST)]
 
 # ----------------------------------------------------------------------------
 # Averaged closed loop, AC on AVDD
@@ -118,7 +112,7 @@ if {[catch {
         set drift [ripple::common_period $frequency $loop::clock]
         set stop [expr {$settle + $drift + $window}]
         set name [string map {. p + {}} [format "ripple_%g" $frequency]]
-        set control "save i(VO0) i(VO1) i(VO2) i(VO3)\ntran 1n $stop 0 $limit\n"
+        set control "save i(VO0) i(VO1) i(VO2) i(VO3)\noption klu\ntran 1n $stop 0 $limit\n"
         append control "let iout0 = i(VO0)\nlet iout1 = i(VO1)\nlet iout2 = i(VO2)\nlet iout3 = i(VO3)\n"
         append control "set wr_singlescale\nset wr_vecnames\nwrdata $name.txt iout0 iout1 iout2 iout3\n"
         append control "let done = 1\necho \"done = \$&done\""

@@ -1,7 +1,7 @@
 * Etamir wake: power-down release to within 1% of final, and ripple
 
 * PD_N rises at 1 us with the clock already running; final is the mean of
-* the last 10 us, so the run is 41 us
+* the last 4 us, so the run is 27 us
 .param vo={vout} vo0={vout} rload0=100 tclk=0 nclk=0 width=24n word=64 half=1 ramp=1 tramp=1n
 .include $ROOT/cells/etamir_core.spice
 .include $ROOT/benches/fixture.spice
@@ -11,8 +11,9 @@ VST STBS 0 0
 
 .control
 save v(PDN) i(VO0) i(VO1) i(VO2) i(VO3)
-* 0.5 ns steps, as every clocked run of the core
-tran 0.5n 41u 0 0.5n
+* 0.25 ns steps, as every clocked run of the core held to 1%
+option klu
+tran 0.25n 27u 0 0.25n
 linearize v(PDN) i(VO0) i(VO1) i(VO2) i(VO3)
 let pd_n = v(PDN)
 let iout0 = i(VO0)

@@ -12,6 +12,13 @@ XRN  INN   INNF VSS  sky130_fd_pr__res_high_po  w=1  l=400  $ same as XRP
 XCP  INPF  VSS       sky130_fd_pr__cap_mim_m3_1 w=50 l=50   $ 5 pF, common-mode kick below 0.5 V
 XCN  INNF  VSS       sky130_fd_pr__cap_mim_m3_1 w=50 l=50   $ same as XCP
 
+* ---------------------------------------------------------------- well ------
+* The input pair sits in its own n-well, fed from AVDD through a low-pass.
+* Tied to AVDD, its 0.85 pF of gate-to-well capacitance carried AVDD ripple
+* into INPF and back through XRP onto IOUT0, 1.3 to 1.6% p-p for 100 mV.
+XRW  AVDD  WELL VSS  sky130_fd_pr__res_high_po  w=0.35 l=400 $ 0.4 MOhm, carries only junction leakage
+XCW  WELL  VSS       sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ 1.8 pF, well pole near 0.2 MHz
+
 * ---------------------------------------------------------------- clock -----
 * RESET = NAND(STROBE, EN)
 XNS1 RESET STROBE NS   VSS   sky130_fd_pr__nfet_01v8     w=4   l=0.15 ad=1.16 as=1.16 pd=8.58   ps=8.58   $ drives the tail and five resets
@@ -21,8 +28,8 @@ XPS2 RESET EN     AVDD AVDD  sky130_fd_pr__pfet_01v8     w=4   l=0.35 ad=1.16 as
 
 * ---------------------------------------------------------------- core ------
 XMT  TAIL  RESET  AVDD AVDD  sky130_fd_pr__pfet_01v8     w=12  l=0.35 ad=3.48 as=3.48 pd=24.58  ps=24.58  $ 14.8 ns decision at slow_cold
-XM1  DP    INPF   TAIL AVDD  sky130_fd_pr__pfet_01v8_lvt w=400 l=2 nf=10 ad=116 as=116 pd=800.58 ps=800.58 $ 800 um2, 0.55 mV pair sigma
-XM2  DN    INNF   TAIL AVDD  sky130_fd_pr__pfet_01v8_lvt w=400 l=2 nf=10 ad=116 as=116 pd=800.58 ps=800.58 $ as XM1
+XM1  DP    INPF   TAIL WELL  sky130_fd_pr__pfet_01v8_lvt w=400 l=2 nf=10 ad=116 as=116 pd=800.58 ps=800.58 $ 800 um2, 0.55 mV pair sigma
+XM2  DN    INNF   TAIL WELL  sky130_fd_pr__pfet_01v8_lvt w=400 l=2 nf=10 ad=116 as=116 pd=800.58 ps=800.58 $ as XM1
 XM3  OP    ON     DP   AVDD  sky130_fd_pr__pfet_01v8_lvt w=60  l=2 nf=6  ad=17.4 as=17.4 pd=120.58 ps=120.58 $ lvt to latch at 1.62 V, 120 um2 for offset
 XM4  ON    OP     DN   AVDD  sky130_fd_pr__pfet_01v8_lvt w=60  l=2 nf=6  ad=17.4 as=17.4 pd=120.58 ps=120.58 $ as XM3
 XM5  OP    ON     VSS  VSS   sky130_fd_pr__nfet_01v8     w=8   l=2    ad=2.32 as=2.32 pd=16.58  ps=16.58  $ 16 um2: at ff, 105 C the pair gains little before the latch

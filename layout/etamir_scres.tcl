@@ -14,13 +14,14 @@ set rows        8        ;# active rows; the ring adds one above and below
 set ringColumn  19       ;# column 0 in the middle, 18 active on each side
 set unitSide    1.62     ;# 6.25 fF
 set halfSide    1.1      ;# 3.125 fF
-set plateSide   6.05     ;# 77 fF
+set plateSide   5.65     ;# 68 fF
 set plateGrid   8.2      ;# plate columns
 set plateRow    7.46     ;# plate rows
 set plateStart  58.6     ;# first plate column from the array centre
 set slot        1.08     ;# track centre from its column centre
 set track       0.33
-set busPitch    1.0
+set busPitch    0.8      ;# bus to shield, via3 pads 0.3 clear
+set groupGap    2.5      ;# between the two banks' groups
 set busWidth    0.3
 set gatePitch   0.6
 
@@ -133,7 +134,7 @@ proc transistor_cell {name width} {
 # ----------------------------------------------------------------------------
 proc draw_layout {} {
     foreach name {pitchX pitchY rows ringColumn unitSide halfSide plateSide
-                  plateGrid plateRow plateStart slot track busPitch busWidth
+                  plateGrid plateRow plateStart slot track busPitch busWidth groupGap
                   gatePitch
                   yGate yTap yTConn yLineA yLinePA yLinePB yStack yBus0 yBottom
                   out} {
@@ -163,24 +164,42 @@ proc draw_layout {} {
     # ------------------------------------------------------------------------
     # Bus rows, bottom up
     # ------------------------------------------------------------------------
-    # Each bank's row lies between two rows of the other bank, which are
-    # grounded while it is connected.
-    set busRows {{THA THB} {T0B1 T0A2} {T0A1 T0B2} T1A T1B T2A T2B T3A T3B
-                 T4A T4B T5A T5B T6A T6B PA PB}
-    # The plate-node rows run the full width, so they get wider gaps; bit 6
-    # of bank A gets one below it to match bank B under the plate nodes.
-    set y $yBus0
-    foreach row $busRows {
-        if {$row in {T6A PA PB}} {
-            set y [expr {$y + 0.6}]
+    # Each bank's buses lie between shield lines of its own plate node, over
+    # a metal 2 plane of the same node. Beside another bit's bus or over the
+    # substrate, each bus carried about 17 fF that counted only while its
+    # bit was on, the same for every bit, and the array lost its binary
+    # steps. Against its own plate node that charge never moves. The two
+    # plate nodes stay apart, because charge between them moves twice in
+    # every period. Bits 0 to 3 and the half unit have their buses on top of
+    # their group, nearest the array, since their drops share its narrow
+    # slots. The order keeps each switch's rise below the buses whose cell
+    # drops share its x.
+    set busOrder {T4A T5A T6A T2A T3A THA T0A1 T0A2 T1A
+                  T4B T5B T6B T2B T3B THB T0B1 T0B2 T1B}
+    set shields {}
+    set strips {}
+    set bankBefore ""
+    set y [expr {$yBus0 - $busPitch}]
+    foreach net $busOrder {
+        regexp {^T[H0-9]([AB])} $net -> bank
+        if {$bank ne $bankBefore} {
+            set y [expr {$y + ($bankBefore eq "" ? $busPitch : $groupGap)}]
+            lappend shields $y $bank
+            set busY(P$bank) $y
         }
-        foreach net $row {
-            set busY($net) $y
-            set vias($net) {}
-        }
+        set lower $y
         set y [expr {$y + $busPitch}]
+        set busY($net) $y
+        set vias($net) {}
+        set y [expr {$y + $busPitch}]
+        lappend shields $y $bank
+        lappend strips $lower $y $bank
+        set busY(P$bank) $y
+        set bankBefore $bank
     }
-    set yBusTop [expr {$y - $busPitch + $busWidth / 2}]
+    set vias(PA) {}
+    set vias(PB) {}
+    set yBusTop [expr {$y + $busWidth / 2}]
 
     # Array rows: the lowest capacitor clears the buses by the MIM rule to
     # unrelated metal 3 (1.34 um).
@@ -200,9 +219,9 @@ proc draw_layout {} {
     # centroid. Columns 5 to 18 of each side hold whole columns of bits 4 to
     # 6, MSBs outside, mirrored about the centre.
     set centre {
-         0 {3 THA 4 THB}
-        -1 {3 T0A1 4 T0B1}                       1 {3 T0B2 4 T0A2}
-        -2 {3 T1A 4 T1B}                         2 {3 T1B 4 T1A}
+         0 {0 THA 1 THB}
+        -1 {0 T0A1 1 T0B1}                       1 {0 T0B2 1 T0A2}
+        -2 {0 T1A 1 T1B}                         2 {0 T1B 1 T1A}
         -3 {0 T2A 7 T2A 3 T2B 4 T2B}             3 {0 T2B 7 T2B 3 T2A 4 T2A}
         -4 {0 T3A 1 T3A 6 T3A 7 T3A 2 T3B 3 T3B 4 T3B 5 T3B}
          4 {0 T3B 1 T3B 6 T3B 7 T3B 2 T3A 3 T3A 4 T3A 5 T3A}
@@ -287,10 +306,10 @@ proc draw_layout {} {
                         [expr {$y + 0.2}]
                     set top [expr {max($top, $y + 0.2)}]
                 }
-                # Tracks of bit 0 and the half unit all start at row 4,
+                # Tracks of bit 0 and the half unit all start at row 1,
                 # so every half cell sees the same route.
                 if {$net in $small} {
-                    set top [expr {$yRow0 + 4 * $pitchY + 0.2}]
+                    set top [expr {$yRow0 + 1 * $pitchY + 0.2}]
                 }
                 paint_vline m4 $slotX [expr {$busY($net) - 0.165}] $top $track
                 lappend vias($net) $slotX
@@ -331,7 +350,7 @@ proc draw_layout {} {
     # centre). Bit 0 and the half unit sit at a 1.4 um pitch under their
     # columns, the rest at the array's column centres.
     set switches {}
-    foreach side {-1 1} own {A B} cluster {{THA T0B1 T0A1} {THB T0A2 T0B2}} {
+    foreach side {-1 1} own {A B} cluster {{THA T0A1 T0A2} {THB T0B1 T0B2}} {
         set position 0.7
         foreach net $cluster {
             regexp {^T[H0]([AB])} $net -> bank
@@ -450,6 +469,8 @@ proc draw_layout {} {
             - [tcl::mathfunc::min {*}$vias($net)]}]
         set smallLength [expr {max($smallLength, $span)}]
     }
+    set busLeft 0
+    set busRight 0
     foreach net [array names vias] {
         set left  [tcl::mathfunc::min {*}$vias($net)]
         set right [tcl::mathfunc::max {*}$vias($net)]
@@ -466,6 +487,32 @@ proc draw_layout {} {
             paint_square m3 $x $busY($net) 0.5
             paint_square via3 $x $busY($net) 0.32
         }
+        set busLeft [expr {min($busLeft, $left - 0.25)}]
+        set busRight [expr {max($busRight, $right + 0.25)}]
+    }
+
+    # Shields and strips, combed in from the left for bank A and from the
+    # right for bank B, each comb joined by its own metal 2 spine
+    set left [expr {$busLeft - 1.0}]
+    set right [expr {$busRight + 1.0}]
+    set spine(A) [list [expr {$left - 1.0}] [expr {$left - 0.5}]]
+    set spine(B) [list [expr {$right + 0.5}] [expr {$right + 1.0}]]
+    set reach(A) [list [expr {$left - 1.0}] $right]
+    set reach(B) [list $left [expr {$right + 1.0}]]
+    foreach {y bank} $shields {
+        lassign $reach($bank) from to
+        paint_hline m3 $y $from $to $busWidth
+        set x [expr {([lindex $spine($bank) 0] + [lindex $spine($bank) 1]) / 2}]
+        paint_square m3 $x $y 0.5
+        paint_square via2 $x $y 0.28
+    }
+    foreach {bottom top bank} $strips {
+        lassign $reach($bank) from to
+        paint_rect m2 $from [expr {$bottom - 0.15}] $to [expr {$top + 0.15}]
+    }
+    foreach bank {A B} {
+        lassign $spine($bank) from to
+        paint_rect m2 $from [expr {$yBus0 - 0.15}] $to $yBusTop
     }
 
     # ------------------------------------------------------------------------

@@ -51,9 +51,7 @@ $control
 
 # The element line of CB in the core, for the averaged loop
 proc core::cb_line {} {
-    set handle [open [file join $core::rootDir cells etamir_core.spice] r]
-    set text [read $handle]
-    close $handle
+    set text [spice::file_text [file join $core::rootDir cells etamir_core.spice]]
     if {![regexp -line {^XCB\s.*$} $text line]} {
         error "etamir_core.spice has no element XCB"
     }
@@ -81,27 +79,25 @@ proc core::settled_start {folder name header netlist settings} {
     set resistance [averaged::resistance $cs_f $cb_f $core::clock]
     set length [averaged::length $r20_ohm $r60_ohm $resistance]
 
-    set handle [open $netlist r]
-    set cells [read $handle]
-    close $handle
-    set handle [open [file join $core::rootDir benches fixture.spice] r]
-    set fixture [read $handle]
-    close $handle
+    set cells [spice::file_text $netlist]
+    set fixture [spice::file_text [file join $core::rootDir benches fixture.spice]]
     return [loop::settled_start $folder ${name}_averaged $header $cells \
         [file join $core::rootDir cells etamir_core.spice] [core::parameters $settings] \
         $fixture $length]
 }
 
 # The clock generator's inner edges are not breakpoints. With a 1 ns step
-# limit they landed late and moved the output by up to 3% with AVDD, so
-# every clocked run of the core steps at 0.5 ns or less.
+# limit they landed late and moved the output by up to 3% with AVDD, and at
+# 0.5 ns the fast_hot output still wandered by 1%, so every clocked run of
+# the core that is held to 1% steps at 0.25 ns. KLU solves the same matrix
+# about 12% faster than the default sparse solver.
 #
 # A clocked run of the core from its settled start, for length seconds,
 # with each output's mean over the last window. Returns iout0_ua to
 # iout3_ua and any figures that more adds to the control block.
 proc core::settled_outputs {folder name header netlist settings length window {extra ""} {more ""} {wanted {}}} {
     set start [core::settled_start $folder $name $header $netlist $settings]
-    set control "save i(VO0) i(VO1) i(VO2) i(VO3) i(VAVDD) i(VDVDD)\ntran 0.5n $length 0 0.5n"
+    set control "save i(VO0) i(VO1) i(VO2) i(VO3) i(VAVDD) i(VDVDD)\noption klu\ntran 0.25n $length 0 0.25n"
     for {set out 0} {$out < 4} {incr out} {
         append control "\nmeas tran mean$out avg i(VO$out) from=[expr {$length - $window}] to=$length"
         append control "\nlet iout${out}_ua = 1e6 * mean$out"

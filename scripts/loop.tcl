@@ -132,8 +132,5 @@ proc loop::settled_start {folder name header cellsText coreFile parameters fixtu
     set deck [loop::core_deck "averaged operating point" "$header\n.include $averaged" \
         $coreFile $parameters $fixture "" "op\nprint all\nlet done = 1\necho \"done = \$&done\""]
     spice::run $folder $name $deck {done}
-    set handle [open [file join $folder $name.log] r]
-    set log [read $handle]
-    close $handle
-    return [averaged::initial_conditions $log xdut.]
+    return [averaged::initial_conditions [spice::file_text [file join $folder $name.log]] xdut.]
 }

@@ -15,6 +15,14 @@ proc spice::require {script names} {
     }
 }
 
+# Whole text of a file
+proc spice::file_text {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # Reads "name = number" lines. Every figure named in wanted must be there
 # exactly once with a number, else the run counts as failed.
 proc spice::figures {text wanted} {

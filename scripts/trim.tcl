@@ -55,7 +55,8 @@ proc trim::control {dvdd start waits settle hold window} {
     set text "save v(COMP) i(VO0)\n"
     append text "let code = 64\n"
     append text "stop when time > [expr {$start + $settle}]\n"
-    append text "tran 0.5n [lindex $ends end] 0 0.5n\n"
+    append text "option klu\n"
+    append text "tran 0.25n [lindex $ends end] 0 0.25n\n"
     for {set bit 6} {$bit >= 0} {incr bit -1} {
         append text "let points = length(time)\n"
         append text "let decision = v(COMP)\[points - 1\]\n"

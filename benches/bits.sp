@@ -1,0 +1,65 @@
+* Etamir bits: capacitance of each bit and the carry steps of the array
+
+* Bank A is connected to node A and bank B grounded, as in the half bench.
+* Each bit's capacitance is the AC capacitance at node A with that bit
+* alone on, less code 0. A carry step is code 2^k against 2^k - 1, in
+* units of the mean LSB over the whole range.
+.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 hf=0
+
+VA    A     0 dc 0.5 ac 1
+VPHA  PHIA  0 {vdd}
+VPHB  PHIB  0 0
+VGNA  GNDA  0 0
+VGNB  GNDB  0 {vdd}
+VC0   CODE0 0 {b0 * dvdd}
+VC1   CODE1 0 {b1 * dvdd}
+VC2   CODE2 0 {b2 * dvdd}
+VC3   CODE3 0 {b3 * dvdd}
+VC4   CODE4 0 {b4 * dvdd}
+VC5   CODE5 0 {b5 * dvdd}
+VC6   CODE6 0 {b6 * dvdd}
+VHF   HALF  0 {hf * dvdd}
+XDUT  A 0 PHIA PHIB GNDA GNDB CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 HALF
++     etamir_scres
+
+.control
+let cap = vector(128)
+let code = 0
+while code < 128
+  let level = code - 2 * floor(code / 2)
+  alterparam b0 = $&level
+  let level = floor(code / 2) - 2 * floor(code / 4)
+  alterparam b1 = $&level
+  let level = floor(code / 4) - 2 * floor(code / 8)
+  alterparam b2 = $&level
+  let level = floor(code / 8) - 2 * floor(code / 16)
+  alterparam b3 = $&level
+  let level = floor(code / 16) - 2 * floor(code / 32)
+  alterparam b4 = $&level
+  let level = floor(code / 32) - 2 * floor(code / 64)
+  alterparam b5 = $&level
+  let level = floor(code / 64) - 2 * floor(code / 128)
+  alterparam b6 = $&level
+  reset
+  ac lin 1 1meg 1meg
+  let value = -1e15 * imag(i(va)) / (2 * pi * 1e6)
+  let const.cap[const.code] = value
+  destroy
+  setplot const
+  let code = code + 1
+end
+
+* bits alone, then carry steps in mean LSBs
+let lsb_ff = (cap[127] - cap[0]) / 127
+echo "lsb_ff = $&lsb_ff"
+let bit = 0
+while bit < 7
+  let weight = 2 ^ bit
+  let bit_ff = cap[weight] - cap[0]
+  echo "bit_ff = $&bit_ff"
+  let step_lsb = (cap[weight] - cap[weight - 1]) / lsb_ff
+  echo "carry_step_lsb = $&step_lsb"
+  let bit = bit + 1
+end
+.endc
+.end

@@ -35,7 +35,7 @@ Each block is one hand-written SPICE subcircuit under cells/, and cells/etamir_c
 | etamir_comparator | PMOS-input StrongARM with output latch behind two identical RC filters |
 | etamir_levelup, etamir_leveldown | DVDD to AVDD and AVDD to DVDD level shifters with no static current |
 
-The drawn array measures 177.4 by 67.0 um. The picture below is made by layout/etamir_scres_png.py from the GDS that the build writes.
+The drawn array measures 176.5 by 79.6 um. The picture below is made by layout/etamir_scres_png.py from the GDS that the build writes.
 
 ![etamir_scres layout](doc/etamir_scres_layout.png)
 
