@@ -18,9 +18,9 @@ XSA   A    PHIA PA   VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.6
 * grounding switch: R_on Cs near 1.5 ns, 30 time constants in each half
 XGA   PA   GNDA VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* fixed part, 16 plates of 68 fF, 1.09 pF, centring the trim range on the
+* fixed part, 16 plates of 75 fF, 1.2 pF, centring the trim range on the
 * drawn array with its parasitics
-XFA   PA   VSS  sky130_fd_pr__cap_mim_m3_1 w=5.65 l=5.65 m=16 mult=16
+XFA   PA   VSS  sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 m=16 mult=16
 
 * Bit 0 is two half-unit cells, each with its own switch pair, so the
 * half unit is half an LSB whatever the parasitics of a cell.
@@ -63,7 +63,7 @@ XGHA  THA  GNDA VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 XSB   A    PHIB PB   VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 XGB   PB   GNDB VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-XFB   PB   VSS  sky130_fd_pr__cap_mim_m3_1 w=5.65 l=5.65 m=16 mult=16
+XFB   PB   VSS  sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 m=16 mult=16
 
 XC0B1 T0B1 VSS  sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=1 mult=1
 XS0B1 PB   CODE0 T0B1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

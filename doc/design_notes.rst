@@ -124,7 +124,13 @@ The second core replaces the single-bank switched resistor, its clock generator 
 
 **Bit parasitics over budget.** The plan gives each bit's route and switch less than 10% of its capacitance. Magic counts about 0.37 fF per unit inside each capacitor's own outline, and the switches alone give 3% on bits 4 to 6 and 37% on bit 0, so that budget is out of reach as drawn. The half unit stays half of bit 0 because bit 0 is built from half cells.
 
-**Carry steps of the wrong sign.** The trim search at slow_cold ended at code 35 with +2.0%, and its holds read -1.0% for one code up. A sweep of all 128 codes on the extracted array (the ``bits`` review bench, ``signoff sim signoff/etamir_scres.toml bits``) showed why. Each bit carried about 17 to 38 fF of wiring that counted only while the bit was on (its bus beside other bits' buses and over the substrate, its drop beside other drops in the array's narrow slots), so on the earlier drawing bit 0 read 27 fF against a mean LSB of 9.3 fF and code 64 lay 6.3 LSB below code 63 at slow_cold (the same sweep). Three changes followed. Every bus now lies between shield lines of its own bank's plate node over a metal 2 plane of that node, so that its charge never moves, and the two banks' groups stay 2.5 um apart, because charge between the two plate nodes moves twice in every period (a first interleaved version raised the output at code 64 from 9.9 to 15.9 uA at tt). Bits 0 to 3 and the half unit take the lowest array rows and the top bus rows, so that their drops are short. The fixed plates shrank from 6.05 to 5.65 um (68 fF, 1.09 pF a bank) to keep code 64 at 9.93 uA at tt. Bits 4 to 6 now read 6.9 fF a unit at tt with no fixed part. Bits 0 to 3 still carry 7 to 13 fF each, so bit 0 is 2.3 mean LSBs (16.7 fF at tt), and the carry steps run from -4.0 to +2.3 LSB at tt, -3.2 to +2.2 at slow_cold and -5.1 to +2.6 at fast_hot. Every bit is still smaller than the sum of the bits below it plus bit 0, so a search with settled decisions ends within about 0.6% of target (worked out from the bench's bit figures), which leaves about 0.4% for offset and settling. Moving bits 0 to 2 out of the array, next to their switches, would take their wiring down to about 1 fF and is the next change to the drawing. The array is now 176.5 by 79.6 um.
+**Carry steps of the wrong sign.** The trim search at slow_cold ended at code 35 with +2.0%, and its holds read -1.0% for one code up. A sweep of all 128 codes on the extracted array (the ``bits`` review bench, ``signoff sim signoff/etamir_scres.toml bits``) showed why. Each bit carried about 17 to 38 fF of wiring that counted only while the bit was on, the same for every bit, so on that drawing bit 0 read 27 fF against a mean LSB of 9.3 fF and code 64 lay 6.3 LSB below code 63 at slow_cold. Three changes followed.
+
+- Every bus lies between shield lines of its own bank's plate node over a metal 2 plane of that node, so that its charge never moves. The two banks' groups stay 2.5 um apart, because charge between the two plate nodes moves twice in every period. A first version with the banks' rows interleaved raised the output at code 64 from 9.9 to 15.9 uA at tt.
+- Bits 0 to 2 and the half unit left the array. Their cells sit in a column right above their own series switch on a small plane of their own, because in the array their drops ran beside other bits' drops in 0.3 um gaps and still carried 7 to 13 fF each. They are too small for gradients to matter, and the centre columns of the grid now hold dummies.
+- The fixed plates went to 5.95 um (75 fF, 1.2 pF a bank), which puts code 64 at 10.02 uA at tt (``signoff sim`` of the main bench).
+
+The bits now read 10.1, 15.1, 28.3, 60.2, 108, 219 and 437 fF at tt against a mean LSB of 6.84 fF, and the carry steps lie between -0.70 and +1.47 LSB at tt, -0.44 and +1.44 at slow_cold and -1.01 and +1.53 at fast_hot. Bit 0 is 1.47 mean LSBs, so a search with settled decisions ends within about 0.3% of target (worked out from these bit figures). The half unit reads 0.505 to 0.507 of bit 0. The array is now 176.8 by 77.3 um.
 
 2.3 Error amplifier
 -------------------
@@ -154,14 +160,14 @@ Left open in the block: the second pole lies at 1.6 to 2.3 MHz against a 2 MHz b
 
 **Comparator offset at the hot corners.** The crossing runs gave 0.90 mV of offset sigma at ff, 105 C and 1.62 V and 1.79 mV at ff, 105 C, 1.98 V with res and cap high, and the fast_hot corner itself read 1.90 mV, against 0.50 mV at tt. At ff and 105 C the input pair gains little before the latch fires, so the 4 um^2 NMOS cross pair's own mismatch dominated. That pair went from 8/0.5 to 8/2 um. Offset sigma is now 0.35 mV at tt, 0.39 mV at slow_cold, 0.51 mV at fast_hot, 0.35 mV at ff, 105 C, 1.62 V and 0.49 mV at ff, 105 C, 1.98 V with res and cap high (30 samples each, ``signoff sim`` of the offset bench). A 0.01 mV input still decides in 21 ns at slow_cold, inside the 48 ns strobe. The case is kept as the project row comparator_offset_corners at slow_cold and fast_hot.
 
-**AVDD ripple onto IOUT0 through the input pair's well.** The supply bench read 2.5 to 3.5% p-p at IOUT0 for 100 mV p-p of AVDD ripple at 10 and 20 MHz, against 0.5 to 1.4% at the other outputs. The input pair's n-well sat on AVDD, and its gate-to-well capacitance (about 0.85 pF, worked back from the excess) carried the ripple into INPF. From there it flowed through the 130 kOhm filter resistor onto the IOUT0 pin. Above the filter's pole that current is Cgw dV / tau and does not fall with frequency. The pair now sits in its own well, fed from AVDD through 0.4 MOhm with 1.8 pF to VSS (pole near 0.2 MHz), which carries only junction leakage. IOUT0 then read 1.18% p-p at tt (``signoff sim signoff/etamir.toml supply --corner tt``), and the offset sigma 0.39 mV at tt.
+**AVDD ripple onto IOUT0 through the input pair's well.** The supply bench read 2.5 to 3.5% p-p at IOUT0 for 100 mV p-p of AVDD ripple at 10 and 20 MHz, against 0.5 to 1.4% at the other outputs. The input pair's n-well sat on AVDD, and its gate-to-well capacitance (about 0.85 pF, worked back from the excess) carried the ripple into INPF. From there it flowed through the 130 kOhm filter resistor onto the IOUT0 pin. Above the filter's pole that current is Cgw dV / tau and does not fall with frequency. The pair now sits in its own well, fed from AVDD through 0.4 MOhm with 1.8 pF to VSS (pole near 0.2 MHz), which carries only junction leakage. IOUT0 then read 1.18% p-p at tt, 1.33% at slow_cold and 1.15% at fast_hot (``signoff sim`` of the supply bench). The well sits 37 mV below AVDD at fast_hot from junction leakage. Offset sigma now reads 0.39 mV at tt, 0.44 mV at slow_cold and 0.70 mV at fast_hot, and 0.43, 0.44 and 0.68 mV at the three crossings of section 3. Most of the rise at fast_hot comes from the mismatch draws, which follow the order of the devices: with the two new devices in place and the pair's body on AVDD, fast_hot reads 0.67 mV.
 
 2.5 Benches and simulation
 --------------------------
 
 **Clocked runs with a 1 ns step limit.** The clock generator's inner edges are not breakpoints of any source, so with a 1 ns step limit the switching of the banks landed at the wrong time. The output then moved by up to 3.5% between AVDD of 1.62, 1.8 and 1.98 V and sat 2 to 6% low, which first looked like a bank overlap and a supply dependence of the clock generator. With 0.25 ns steps the same core gave 9.882, 9.870 and 9.854 uA at 1.62, 1.8 and 1.98 V (tt, code 64, 10 us from the averaged start). At 0.5 ns the output still read 0.15 to 0.2% below a 0.2 ns run at 1.98 V and 0.6% below it at code 99, and at fast_hot it wandered by about 1%, so the wake bench never saw it stay inside its 1% band (40 us) and the duty bench read +4.6% at 40% duty. Every clocked run of the core that is held to 1% now steps at 0.25 ns, which lies within 0.05% of 0.1 ns, with ngspice's KLU solver, which takes 11% off the CPU time of the same run. The wake bench then reads 5.0 us at fast_hot (``signoff sim signoff/etamir.toml wake --corner fast_hot``). The start-up and late-clock runs, whose rows span 7.5 to 12.5 uA, step at 1 ns, and the power-down run, which reads only leakage after the clock stops, at up to 5 ns.
 
-**Trim decisions on a settling loop at slow_cold.** A run of the trim search at slow_cold with the comparator's filtered inputs saved showed that after each code change IOUT0 settles with a tail of 3 to 4 us, and the comparator's input filter adds 0.9 us of lag. The search's waits of 3 to 7 us therefore decided early. At the last bit it strobed 3 us after the step with IOUT0 at +0.4% and still rising, the filtered input 0.1 mV below VREF, and kept bit 0, which ended at code 35 with +2.0%. The plan's search logic waits 512 CLK cycles (25.6 us) for each bit. A transistor search with those waits would need about 230 us of clocked core, about an hour of CPU, at every corner and in every mismatch sample. The trimmed rows therefore wait for the model, which picks the code so that the transistors run only the settled result.
+**Trim decisions on a settling loop at slow_cold.** A run of the trim search at slow_cold on the earlier drawing, with the comparator's filtered inputs saved, showed that after each code change IOUT0 settles with a tail of 3 to 4 us, and the comparator's input filter adds 0.9 us of lag. At the last bit the search strobed 3 us after the step with IOUT0 at +0.4% and still rising, the filtered input 0.1 mV below VREF, and kept bit 0. On that drawing the carry steps were up to 6 LSB negative (section 2.2), so the early decision left it at code 35 with +2.0%. On the present drawing the same schedule (waits of 7, 6, 5, 4.5, 3.5 and 3 us) lands at code 31 with +0.07% at slow_cold, and waits of 8, 7, 7, 6, 6 and 6 us with 5 us holds land at code 32 with -0.28% (both with 0.25 ns steps, from the averaged start, outside CI). The shorter schedule is kept, because every search costs about 50 us of clocked core. The plan's search logic waits 512 CLK cycles (25.6 us) for each bit; the transistor search only stands in for it until the model picks the code.
 
 **Settled starts.** The first clocked runs started from a dead loop and spent 10 to 14 us waking up. Each settled run now first solves the operating point of the same core with the switched resistor replaced by a kit resistor of its DC value for the code, half unit and corner, and passes every node voltage of the core to the clocked run as initial conditions. The clocked average then starts within about 3% of its final value and settles to 0.02% in 5 us.
 
@@ -182,16 +188,16 @@ Each block's shortest bench was run once at the crossings that the specification
      - Result
    * - etamir_comparator, ``offset`` (30 samples)
      - ff, 105 C, 1.62 V; ss, res and cap low; ff, 1.98 V, res and cap high
-     - 1.79 mV sigma at ff, 1.98 V with res and cap high before the fix of section 2.4 (row missed); after it 0.35, 0.39 and 0.49 mV, and the case is kept as row comparator_offset_corners
+     - 1.79 mV sigma at ff, 1.98 V with res and cap high before the fix of section 2.4 (row missed); after it 0.35, 0.39 and 0.49 mV, and with the pair's filtered well 0.43, 0.44 and 0.68 mV; the case is kept as row comparator_offset_corners
    * - etamir_ota with etamir_mirror, ``stab`` at codes 0 and 127
      - ss, -40 C, 1.62 V, res and cap low; ff, 105 C, 1.62 V, res and cap high
-     - 57.7 and 70.1 deg at 221 and 195 kHz; 79.3 and 85.2 deg at 85 and 68 kHz; row met, crossover budget missed (section 2.3)
+     - 57.7 and 70.1 deg at 221 and 195 kHz; 79.3 and 85.2 deg at 85 and 68 kHz; row met, crossover budget missed (section 2.3). On the present drawing 61.3 and 72.5 deg at 216 and 187 kHz, 80.7 and 85.8 deg at 82 and 66 kHz, and 69.2 and 77.5 deg at ff, 105 C, 1.62 V with res and cap low
    * - etamir_clkgen with etamir_levelup, ``clkgen``
      - ff, 105 C, 1.62 V, res and cap high; ss, -40 C, 1.62 V, res and cap low
      - handover drift 0.016 and 0.042 ns, grounding gaps at least 2.03 and 1.56 ns
    * - etamir_scres, ``half`` (extracted array, review/crossings_scres.toml)
      - ff, 105 C, 1.62 V, res and cap low; ss, -40 C, 1.62 V, res and cap low; ff, 105 C, 1.98 V, res and cap high
-     - 0.506, 0.506 and 0.505 LSB, row met
+     - 0.506, 0.506 and 0.505 LSB on the drawing before section 2.2's changes, 0.507, 0.507 and 0.505 LSB after them; row met
    * - etamir_mirror with etamir_ota, ``match`` (30 samples)
      - ff, 105 C, 1.62 V, res and cap low; ss, -40 C, 1.62 V, res and cap low; ff, 105 C, 1.98 V, res and cap high
      - output-to-output sigma 0.20, 0.26 and 0.20%, stretch row met

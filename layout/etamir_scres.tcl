@@ -14,7 +14,7 @@ set rows        8        ;# active rows; the ring adds one above and below
 set ringColumn  19       ;# column 0 in the middle, 18 active on each side
 set unitSide    1.62     ;# 6.25 fF
 set halfSide    1.1      ;# 3.125 fF
-set plateSide   5.65     ;# 68 fF
+set plateSide   5.95     ;# 75 fF
 set plateGrid   8.2      ;# plate columns
 set plateRow    7.46     ;# plate rows
 set plateStart  58.6     ;# first plate column from the array centre
@@ -34,7 +34,8 @@ set yLinePA 6.6
 set yLineA  7.3
 set yLinePB 8.0
 set yStack  8.8
-set yBus0   9.8
+set yLocal  9.6   ;# plane under the cells beside the switches
+set yBus0   23.2
 set yBottom -8.0
 
 # ----------------------------------------------------------------------------
@@ -137,6 +138,7 @@ proc draw_layout {} {
                   plateGrid plateRow plateStart slot track busPitch busWidth groupGap
                   gatePitch
                   yGate yTap yTConn yLineA yLinePA yLinePB yStack yBus0 yBottom
+                  yLocal
                   out} {
         upvar #0 $name $name
     }
@@ -170,12 +172,8 @@ proc draw_layout {} {
     # bit was on, the same for every bit, and the array lost its binary
     # steps. Against its own plate node that charge never moves. The two
     # plate nodes stay apart, because charge between them moves twice in
-    # every period. Bits 0 to 3 and the half unit have their buses on top of
-    # their group, nearest the array, since their drops share its narrow
-    # slots. The order keeps each switch's rise below the buses whose cell
-    # drops share its x.
-    set busOrder {T4A T5A T6A T2A T3A THA T0A1 T0A2 T1A
-                  T4B T5B T6B T2B T3B THB T0B1 T0B2 T1B}
+    # every period.
+    set busOrder {T4A T5A T6A T3A T4B T5B T6B T3B}
     set shields {}
     set strips {}
     set bankBefore ""
@@ -214,22 +212,18 @@ proc draw_layout {} {
     # ------------------------------------------------------------------------
     # Unit grid
     # ------------------------------------------------------------------------
-    # Columns -4 to 4 hold the half units, bit 0 and bits 1 to 3, split
-    # between the banks so that each bank's cells of a bit have the array's
-    # centroid. Columns 5 to 18 of each side hold whole columns of bits 4 to
-    # 6, MSBs outside, mirrored about the centre.
+    # Bits 0 to 2 and the half unit sit beside their own switches (see
+    # the switch row), so columns -3 to 3 hold dummies. Columns -4 and 4
+    # hold bit 3, split between the banks so that each bank's cells have the
+    # array's centroid. Columns 5 to 18 of each side hold whole columns of
+    # bits 4 to 6, MSBs outside, mirrored about the centre.
     set centre {
-         0 {0 THA 1 THB}
-        -1 {0 T0A1 1 T0B1}                       1 {0 T0B2 1 T0A2}
-        -2 {0 T1A 1 T1B}                         2 {0 T1B 1 T1A}
-        -3 {0 T2A 7 T2A 3 T2B 4 T2B}             3 {0 T2B 7 T2B 3 T2A 4 T2A}
         -4 {0 T3A 1 T3A 6 T3A 7 T3A 2 T3B 3 T3B 4 T3B 5 T3B}
          4 {0 T3B 1 T3B 6 T3B 7 T3B 2 T3A 3 T3A 4 T3A 5 T3A}
     }
-    set outerNet {
-        0 THA -1 T0A1 1 T0B2 -2 T1A 2 T1B -3 T2A 3 T2B -4 T3A 4 T3B
-    }
+    set outerNet {-4 T3A 4 T3B}
     set small {THA THB T0A1 T0A2 T0B1 T0B2}
+    set local {THA THB T0A1 T0A2 T0B1 T0B2 T1A T1B T2A T2B}
     set topRow [expr {$rows - 1}]
 
     for {set column -$ringColumn} {$column <= $ringColumn} {incr column} {
@@ -240,7 +234,9 @@ proc draw_layout {} {
         set nets {}
         if {abs($column) == $ringColumn} {
         } elseif {abs($column) <= 4} {
-            set nets [dict get $centre $column]
+            if {[dict exists $centre $column]} {
+                set nets [dict get $centre $column]
+            }
         } else {
             # banks run A B, A B B A and A B B A A B B A outwards, so
             # fewer columns face a column of the other bank
@@ -266,7 +262,7 @@ proc draw_layout {} {
             if {[dict exists $nets $row]} {
                 set net [dict get $nets $row]
             }
-            set kind [expr {$net in $small ? "half" : "unit"}]
+            set kind unit
             box values 0 0 0 0
             getcell etamir_scres_$kind child 0 0 parent \
                 [expr {[to_internal $x] + [lindex $offset($kind) 0]}] \
@@ -288,15 +284,11 @@ proc draw_layout {} {
             paint_vline m4 $outerSlot [expr {$busY($net) - 0.165}] \
                 [expr {$yRow0 - 0.4}] $track
             lappend vias($net) $outerSlot
-        } elseif {abs($column) <= 4} {
+        } elseif {abs($column) == 4} {
             # mixed column: each net has its own slot and stubs
             set outer [dict get $outerNet $column]
             foreach net [lsort -unique [dict values $nets]] {
-                if {$column == 0} {
-                    set slotX [expr {$net eq $outer ? -$slot : $slot}]
-                } else {
-                    set slotX [expr {$net eq $outer ? $outerSlot : $innerSlot}]
-                }
+                set slotX [expr {$net eq $outer ? $outerSlot : $innerSlot}]
                 set top -1e9
                 dict for {row cellNet} $nets {
                     if {$cellNet ne $net} continue
@@ -305,11 +297,6 @@ proc draw_layout {} {
                         [expr {$slotX + ($slotX > $x ? 1 : -1) * $track / 2}] \
                         [expr {$y + 0.2}]
                     set top [expr {max($top, $y + 0.2)}]
-                }
-                # Tracks of bit 0 and the half unit all start at row 1,
-                # so every half cell sees the same route.
-                if {$net in $small} {
-                    set top [expr {$yRow0 + 1 * $pitchY + 0.2}]
                 }
                 paint_vline m4 $slotX [expr {$busY($net) - 0.165}] $top $track
                 lappend vias($net) $slotX
@@ -347,9 +334,17 @@ proc draw_layout {} {
     # Switch row
     # ------------------------------------------------------------------------
     # Each entry: x, width, gate, inner pin, outer pin (inner faces the
-    # centre). Bit 0 and the half unit sit at a 1.4 um pitch under their
-    # columns, the rest at the array's column centres.
+    # centre). Bit 0 and the half unit sit at a 1.4 um pitch near the
+    # centre, the rest at the array's column centres. Bits 0 to 2 and the
+    # half unit have their cells in a column right above their series
+    # switch. In the array their drops ran beside other bits' drops and
+    # carried 7 to 13 fF each that counted only while the bit was on, which
+    # made bit 0 2.3 mean LSBs and the carry steps 4 LSBs negative. These
+    # bits are too small for gradients to matter.
     set switches {}
+    set yLocalCell [expr {$yLocal + 2.0}]
+    set yLocalTop  [expr {$yLocalCell + 3 * $pitchY + 1.4}]
+    set localEdge  19.8
     foreach side {-1 1} own {A B} cluster {{THA T0A1 T0A2} {THB T0B1 T0B2}} {
         set position 0.7
         foreach net $cluster {
@@ -427,6 +422,23 @@ proc draw_layout {} {
                 # grounding switch: meets its series switch at yTConn
                 paint_vline m1 $pinAt $pinY $yTConn 0.23
                 paint_hline m1 $yTConn $pinAt $previous 0.23
+            } elseif {$pin in $local} {
+                # series switch: stack up into its own cells above it
+                paint_vline m1 $pinAt $pinY $yStack 0.23
+                via_stack $pinAt $yStack m1 m4
+                set kind [expr {$pin in $small ? "half" : "unit"}]
+                set count [dict get {H 1 0 1 1 2 2 4} [string index $pin 1]]
+                # bank B's half cells a row up, clear of bank A's at the centre
+                set first [expr {$pin in {THB T0B1 T0B2} ? 1 : 0}]
+                for {set cell $first} {$cell < $first + $count} {incr cell} {
+                    set y [expr {$yLocalCell + $cell * $pitchY}]
+                    box values 0 0 0 0
+                    getcell etamir_scres_$kind child 0 0 parent \
+                        [expr {[to_internal $pinAt] + [lindex $offset($kind) 0]}] \
+                        [expr {[to_internal $y] + [lindex $offset($kind) 1]}]
+                }
+                paint_vline m4 $pinAt [expr {$yStack - 0.165}] [expr {$y + 0.2}] $track
+                set previous $pinAt
             } else {
                 # series switch: stack up to the net's drop
                 paint_vline m1 $pinAt $pinY $yStack 0.23
@@ -437,6 +449,13 @@ proc draw_layout {} {
                 set previous $pinAt
             }
         }
+    }
+
+    # Bottom-plate plane of the cells beside the switches, tied to the VSS
+    # drops at x = +/-8.4
+    paint_rect m3 [expr {-$localEdge}] $yLocal $localEdge $yLocalTop
+    foreach x {-8.4 8.4} {
+        paint_square via3 $x [expr {($yLocal + $yLocalTop) / 2}] 0.32
     }
 
     # Plate-node drops from the buses to the lines
@@ -461,26 +480,11 @@ proc draw_layout {} {
     # ------------------------------------------------------------------------
     # Buses
     # ------------------------------------------------------------------------
-    # Bit 0 and the half unit get buses of one length, so each half cell
-    # carries the same metal.
-    set smallLength 0
-    foreach net $small {
-        set span [expr {[tcl::mathfunc::max {*}$vias($net)] \
-            - [tcl::mathfunc::min {*}$vias($net)]}]
-        set smallLength [expr {max($smallLength, $span)}]
-    }
     set busLeft 0
     set busRight 0
     foreach net [array names vias] {
         set left  [tcl::mathfunc::min {*}$vias($net)]
         set right [tcl::mathfunc::max {*}$vias($net)]
-        if {$net in $small} {
-            if {$left < 0} {
-                set left [expr {$right - $smallLength}]
-            } else {
-                set right [expr {$left + $smallLength}]
-            }
-        }
         paint_hline m3 $busY($net) [expr {$left - 0.25}] [expr {$right + 0.25}] \
             $busWidth
         foreach x $vias($net) {
