@@ -44,7 +44,7 @@ check: build test signoff
 typical:
 	$(SIGNOFF) sim signoff/etamir.toml main --corner tt
 
-# AVDD ripple at 10 kHz on the clocked core, about 15 CPU minutes a corner
+# AVDD ripple at 10 kHz on the clocked core, about 40 CPU minutes at tt
 supply-slow:
 	$(SIGNOFF) sim signoff/etamir.toml supply_slow --corner tt
 

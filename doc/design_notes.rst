@@ -211,8 +211,14 @@ The two-bank core costs more for each simulated microsecond, because its clock g
 
 The whole run that ``.ci/run`` made on a clean clone of commit 66ba8e7 took 56.7 minutes and 361 CPU minutes on eight cores (359 minutes of user time and 1.6 of system time), against a target of 150 CPU minutes and 30 minutes. On two cores it would not finish inside CI's 120 minutes. The fast_hot drift run did not finish inside its 30 minutes. Once the real-number model picks the code, each trimmed, drift and duty row needs only settled runs at that code, which removes about two thirds of the clocked time.
 
+Moving the clocked runs from 0.5 to 0.25 ns steps costs about 27% more CPU for each simulated microsecond, of which the KLU solver wins back 11%. A fast_hot run of 6 us took 109 CPU seconds at 0.25 ns, 79 at 0.5 ns and 185 at 0.1 ns, and tighter tolerances (trtol = 1, reltol = 1e-4) at 1 and 2 ns steps took 143 to 174 CPU seconds for the same accuracy, so the fixed step was kept. The wake run went from 41 to 27 us, and the start-up and late-clock runs went to 1 ns steps and the power-down run to 5 ns.
+
+The whole run that ``.ci/run`` made on a clean clone of commit c8ac8a6 took 47.8 minutes and 303 CPU minutes on eight cores (303.4 minutes of user time and 1.4 of system time), still twice the target of 150 CPU minutes. The nineteen searches (thirteen in the trim bench, three each in the drift and duty benches) take 9 to 10 CPU minutes each, about 180 of the 303, the six wake runs about 5 minutes each, and the start-up and late-clock runs about 4 each. The drift benches ran for 23 to 24 minutes, inside the 60 minutes that the drift and duty benches now allow.
+
 5 Review runs
 =============
+
+The 10 kHz supply-ripple run (``make supply-slow``, the supply bench's clocked transient with 100 mV p-p on AVDD at 10 kHz, tt, outputs at 1.0 V, commit c8ac8a6) reads 0.31% p-p at IOUT0 and 0.25% at outputs 1 to 3, against the 2% of the project row. It took 40 CPU minutes, because the run holds two ripple periods of clocked core at 0.25 ns steps. The averaged sweep of the same run peaks at 0.61% near 500 kHz.
 
 The review runs below were made on the first core. ``make review`` has not been run on the two-bank core as a whole. Its clkgen bench was run by block (sections 2.1 and 3), and the step bench was run once at each of its two cases: at code 0 and fast_hot the clocked core overshoots by 5.5% and settles to 2% of the step in 3.5 us, and at code 127 and slow_cold it overshoots by 0.03% and settles in 5.2 us, which agrees with the stability bench's 68 and 84 deg.
 

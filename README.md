@@ -41,24 +41,24 @@ The drawn array measures 176.8 by 77.3 um. The picture below is made by layout/e
 
 ## 2 Results
 
-Every figure below comes from the whole `signoff run signoff/etamir.toml` that `.ci/run` made on a clean clone of commit 66ba8e7, which ended SIGNOFF FAIL because five rows that it missed were not yet listed in signoff/pending; they are listed now. The table is the one that run wrote to build/signoff/etamir/spec/table.md. Every figure is from the schematic of the core's blocks with the extracted etamir_scres in place of its schematic. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_hot (ff, 1.98 V, 105 C, res and cap low), and each row gives its worst value with the corner.
+Every figure below comes from the whole `signoff run signoff/etamir.toml` that `.ci/run` made on a clean clone of commit c8ac8a6, which ended SIGNOFF OPEN with only the rows of the model, the search logic and its flow open. The table is the one that run wrote to build/signoff/etamir/spec/table.md. Every figure is from the schematic of the core's blocks with the extracted etamir_scres in place of its schematic. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_hot (ff, 1.98 V, 105 C, res and cap low), and each row gives its worst value with the corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| output 0 at the searched code against 10 uA | at least -1, at most 1 | 2.015 | % | slow_cold dvdd=1.8 temp=27 vdd=1.8 | -0.5757 | 2.015 | missed on the schematic |
-| output 0 at the searched code, fixed-seed mismatch run | at least -1, at most 1 | -0.7408 | % | tt dvdd=1.8 temp=27 vdd=1.8 sample 3 | -0.7408 | 0.738 | met on the schematic |
-| code held, AVDD 1.62-1.98 V, -40 to 105 C, output 0.2-1.0 V | at least -1.5, at most 1.5 |  | % |  |  |  | not measured |
+| output 0 at the searched code against 10 uA | at least -1, at most 1 | 0.536 | % | tt dvdd=1.8 temp=27 vdd=1.8 | 0.066 | 0.536 | met on the schematic |
+| output 0 at the searched code, fixed-seed mismatch run | at least -1, at most 1 | 0.732 | % | tt dvdd=1.8 temp=27 vdd=1.8 sample 1 | -0.2726 | 0.732 | met on the schematic |
+| code held, AVDD 1.62-1.98 V, -40 to 105 C, output 0.2-1.0 V | at least -1.5, at most 1.5 | -0.43 | % | fast_hot | -0.43 | 0.07157 | met on the schematic |
 | model against transistors at the searched code | at least -0.5, at most 0.5 |  | % |  |  |  | not measured |
 | search logic against the best code on the model | at most 1 |  | codes |  |  |  | not measured |
-| StrongARM input-referred offset | at most 1 | 0.3543 | mV | tt, sigma of 30 samples | 0.3543 | 0.3543 | met on the schematic |
-| 20 MHz output ripple, every output | at most 2 | 1.889 | % p-p | fast_hot vout=0.2 | 0.04306 | 1.889 | met on the schematic |
-| power-down release to within 1% of final, every output | at most 20 | 40 | us | fast_hot vout=1.0 | 6.541 | 40 | missed on the schematic |
-| AVDD current in power-down with the clock stopped | at most 1 | 0.010772 | uA | fast_hot | 0.00098613 | 0.010772 | met on the schematic |
-| AVDD current with the outputs loaded | at most 200 | 104.2 | uA | tt | 104.2 | 104.2 | met on the schematic |
-| current loop, both ends of the trim range | at least 55 | 68.29 | deg | fast_hot code=0 | 68.29 | 84.1 | met on the schematic |
-| every output after a supply ramp, code 64 | at least 7.5, at most 12.5 | 8.4857 | uA | fast_hot | 8.4857 | 11.421 | met on the schematic |
-| every output at code 64 | at least 9.5, at most 10.5 | 9.8716 | uA | tt | 9.8716 | 9.8716 | met on the schematic |
-| every output at code 64 | at least 7.5, at most 12.5 | 11.421 | uA | slow_cold | 8.6418 | 11.421 | met on the schematic |
+| StrongARM input-referred offset | at most 1 | 0.38548 | mV | tt, sigma of 30 samples | 0.38548 | 0.38548 | met on the schematic |
+| 20 MHz output ripple, every output | at most 2 | 0.07986 | % p-p | fast_hot vout=0.2 | 0.0524 | 0.07986 | met on the schematic |
+| power-down release to within 1% of final, every output | at most 20 | 10.59 | us | slow_cold vout=1.0 | 4.852 | 10.59 | met on the schematic |
+| AVDD current in power-down with the clock stopped | at most 1 | 0.010731 | uA | fast_hot | 0.0009512 | 0.010731 | met on the schematic |
+| AVDD current with the outputs loaded | at most 200 | 105.4 | uA | tt | 105.4 | 105.4 | met on the schematic |
+| current loop, both ends of the trim range | at least 55 | 69.33 | deg | fast_hot code=0 | 69.33 | 83.8 | met on the schematic |
+| every output after a supply ramp, code 64 | at least 7.5, at most 12.5 | 11.539 | uA | slow_cold | 8.5218 | 11.539 | met on the schematic |
+| every output at code 64 | at least 9.5, at most 10.5 | 10.015 | uA | tt | 10.015 | 10.015 | met on the schematic |
+| every output at code 64 | at least 7.5, at most 12.5 | 11.542 | uA | slow_cold | 8.6227 | 11.542 | met on the schematic |
 | self-checking bench around the model | at most 0 |  | checks |  |  |  | not measured |
 | outputs left unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
 | detailed-route violations | at most 0 |  | violations |  |  |  | not measured |
@@ -66,19 +66,19 @@ Every figure below comes from the whole `signoff run signoff/etamir.toml` that `
 | worst hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| trimmed output, box method, -40 to 105 C | at most 50 |  | ppm/C |  |  |  | not measured (stretch) |
+| trimmed output, box method, -40 to 105 C | at most 50 | 11.77 | ppm/C | fast_hot | 2.056 | 11.77 | met on the schematic (stretch) |
 | difference of two outputs | at most 0.3 | 0.22979 | % | tt, sigma of 30 samples | 0.22979 | 0.22979 | met on the schematic (stretch) |
-| every output, PD_N high, supplies up, clock not yet running | at most 0.1 | 0.046586 | uA | slow_cold | 0.00047218 | 0.046586 | met on the schematic |
-| every output 25 us after a late clock starts, code 64 | at least 7.5, at most 12.5 | 8.5529 | uA | fast_hot | 8.5529 | 11.421 | met on the schematic |
-| output 0 at 40, 45, 55 and 60% CLK duty against 50%, trimmed code | at least -0.4, at most 0.4 | 4.611 | % | fast_hot | -0.2684 | 4.611 | missed on the schematic |
-| every output, 100 mV p-p of AVDD ripple from 10 kHz to 20 MHz | at most 2 | 3.1314 | % p-p | fast_hot | 0.4936 | 3.1314 | missed on the schematic |
-| StrongARM input-referred offset at the extreme corners | at most 1 | 0.51163 | mV | fast_hot, sigma of 30 samples | 0.39421 | 0.51163 | met on the schematic |
+| every output, PD_N high, supplies up, clock not yet running | at most 0.1 | 0.048704 | uA | slow_cold | 0.00047241 | 0.048704 | met on the schematic |
+| every output 25 us after a late clock starts, code 64 | at least 7.5, at most 12.5 | 11.539 | uA | slow_cold | 8.5485 | 11.539 | met on the schematic |
+| output 0 at 40, 45, 55 and 60% CLK duty against 50%, trimmed code | at least -0.4, at most 0.4 | -0.02895 | % | slow_cold | -0.02895 | 0.01198 | met on the schematic |
+| every output, 100 mV p-p of AVDD ripple from 10 kHz to 20 MHz | at most 2 | 1.3267 | % p-p | slow_cold | 0.4898 | 1.3267 | met on the schematic |
+| StrongARM input-referred offset at the extreme corners | at most 1 | 0.70224 | mV | fast_hot, sigma of 30 samples | 0.4396 | 0.70224 | met on the schematic |
 
-The trimmed codes were 66 at tt, 35 at slow_cold and 100 at fast_hot, and 64 to 68 over the ten mismatch samples. Code 64 gives 9.87 uA at tt. The search's holds printed LSB steps of 2.2% at tt and -1.0% at slow_cold where the array gives about 0.5%, which shows that the loop had not settled inside the search's waits, and the trimmed row missed at slow_cold (+2.0%). The drift with the trimmed code held was -0.65 to +0.08% at tt and -0.40 to +0.08% at slow_cold, and the fast_hot drift run did not finish within its 30 minutes. The clocked runs step at 0.5 ns, and at fast_hot the simulated output still wanders by about 1% at that step, which is what failed the wake-up and duty rows there (the wake-up bench read 5.3 us at fast_hot with 0.25 ns steps, in a run outside CI). Output 0 misses the supply row because AVDD ripple reaches IOUT0 through the comparator's input filter; outputs 1 to 3 read at most 1.4% p-p. signoff/pending lists every row and part that is not met or not built, with its reason.
+The trim bench still runs the search on the transistors in one transient, with waits of 3 to 7 us between decisions, and stands in for the model's search until the model exists. The searched codes were 63 at tt, 31 at slow_cold and 104 at fast_hot, and 60 to 65 over the ten mismatch samples. Code 64 gives 10.02 uA at tt. The drift with the searched code held stays within -0.43 to +0.07% at every corner. The duty row moves output 0 by at most 0.03% between 40 and 60% CLK duty, because every transfer is timed by a CLK rising edge. All clocked runs that are held to 1% step at 0.25 ns. signoff/pending lists every row and part that is not met or not built, with its reason.
 
-The drawn array passed DRC, LVS and its row in `signoff run signoff/etamir_scres.toml` (SIGNOFF PASS, run outside CI after the last change to the layout script): the half unit is 0.505 of bit 0 at tt, slow_cold and fast_hot, and the block covers 11,757 um^2. The layout fault planted in tests/faults/ is caught there, and the circuit fault (the Miller branch on the wrong node) was caught by the phase margin row in that CI run.
+In the same run `signoff run signoff/etamir_scres.toml` ended SIGNOFF PASS: DRC clean, LVS match, the half unit 0.505 to 0.507 of bit 0 at tt, slow_cold and fast_hot, and a block area of 13,659 um^2. The layout fault planted in tests/faults/ is caught there, and the circuit fault (the Miller branch on the wrong node) is caught by the phase margin row.
 
-The whole run took 56.7 minutes and 361 CPU minutes on 8 cores, against a target of 150 CPU minutes and 30 minutes, so on a machine with two cores it would not finish inside CI's 120 minutes. Most of it is the thirteen trim searches and the searches in the drift and duty benches, at a 0.5 ns step.
+The whole `.ci/run` took 47.8 minutes and 303 CPU minutes on 8 cores, against a target of 150 CPU minutes and 30 minutes, so on a machine with two cores it would not finish inside CI's 120 minutes. Most of it is the thirteen trim searches and the searches in the drift and duty benches, about 50 us of clocked core each.
 
 ## 3 Use
 
@@ -92,12 +92,12 @@ The test command, which builds the array's layout and the netlist, runs the proj
 
     make check
 
-Review runs with no row of their own (the error amplifier's slew, the clock generator's handover and gaps, the clocked step responses) and the 10 kHz supply-ripple run:
+Review runs with no row of their own (every bit and carry step of the drawn array, the error amplifier's slew, the clock generator's handover and gaps, the clocked step responses) and the 10 kHz supply-ripple run:
 
     make review
     make supply-slow
 
-The crossings of the specification's ranges are corners of review/crossings.toml, which CI does not run; `signoff sim review/crossings.toml BENCH --corner NAME` runs one.
+The crossings of the specification's ranges are corners of review/crossings.toml for the core and review/crossings_scres.toml for the drawn array, which CI does not run; `signoff sim review/crossings.toml BENCH --corner NAME` runs one.
 
 Tcl 8.6, GNU make, ngspice 45, Magic, Netgen and the SKY130 kit under PDK_ROOT are required; KLayout redraws the layout picture.
 
