@@ -213,7 +213,7 @@ The whole run that ``.ci/run`` made on a clean clone of commit 66ba8e7 took 56.7
 
 Moving the clocked runs from 0.5 to 0.25 ns steps costs about 27% more CPU for each simulated microsecond, of which the KLU solver wins back 11%. A fast_hot run of 6 us took 109 CPU seconds at 0.25 ns, 79 at 0.5 ns and 185 at 0.1 ns, and tighter tolerances (trtol = 1, reltol = 1e-4) at 1 and 2 ns steps took 143 to 174 CPU seconds for the same accuracy, so the fixed step was kept. The wake run went from 41 to 27 us, and the start-up and late-clock runs went to 1 ns steps and the power-down run to 5 ns.
 
-The whole run that ``.ci/run`` made on a clean clone of commit c8ac8a6 took 47.8 minutes and 303 CPU minutes on eight cores (303.4 minutes of user time and 1.4 of system time), still twice the target of 150 CPU minutes. The nineteen searches (thirteen in the trim bench, three each in the drift and duty benches) take 9 to 10 CPU minutes each, about 180 of the 303, the six wake runs about 5 minutes each, and the start-up and late-clock runs about 4 each. The drift benches ran for 23 to 24 minutes, inside the 60 minutes that the drift and duty benches now allow.
+The whole run that ``.ci/run`` made on a clean clone of commit c8ac8a6 took 47.8 minutes and 303 CPU minutes on eight cores (303.4 minutes of user time and 1.4 of system time), still twice the target of 150 CPU minutes. The nineteen searches (thirteen in the trim bench, three each in the drift and duty benches) take 9 to 10 CPU minutes each, about 180 of the 303, the six wake runs about 5 minutes each, and the start-up and late-clock runs about 4 each. The drift benches ran for 23 to 24 minutes, inside the 60 minutes that the drift and duty benches now allow. A split of the cost, from the main bench's deck of that run at tt (6 us, 0.25 ns, outside CI), took 70.9 CPU seconds as it stands, 60.5 with the schematic array in place of the extracted one, and 35.6 with ideal phases in place of the clock generator. Half of every clocked microsecond is therefore spent in the clock generator's 100 devices, which is where a cheaper core would start.
 
 5 Review runs
 =============

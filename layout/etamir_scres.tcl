@@ -337,10 +337,9 @@ proc draw_layout {} {
     # centre). Bit 0 and the half unit sit at a 1.4 um pitch near the
     # centre, the rest at the array's column centres. Bits 0 to 2 and the
     # half unit have their cells in a column right above their series
-    # switch. In the array their drops ran beside other bits' drops and
-    # carried 7 to 13 fF each that counted only while the bit was on, which
-    # made bit 0 2.3 mean LSBs and the carry steps 4 LSBs negative. These
-    # bits are too small for gradients to matter.
+    # switch, because their drops through the array's narrow slots carried
+    # 7 to 13 fF each that counted only while the bit was on. These bits are
+    # too small for gradients to matter.
     set switches {}
     set yLocalCell [expr {$yLocal + 2.0}]
     set yLocalTop  [expr {$yLocalCell + 3 * $pitchY + 1.4}]
