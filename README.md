@@ -103,4 +103,4 @@ Tcl 8.6, GNU make, ngspice 45, Magic, Netgen and the SKY130 kit under PDK_ROOT a
 
 ## 4 Documents
 
-doc/design_review.rst holds the review of the plan with the run that covers each finding, including the departure from the specification's 1.6 pF fixed part (R15). doc/design_notes.rst gives the design failures met, each with its cause and fix, the crossing runs and the cost of the whole run.
+doc/design_review.rst holds the review of the plan with the run that covers each finding, including the departure from the specification's 1.6 pF fixed part (R15) and the array's small bits drawn beside their switches instead of in the common-centroid grid (R20). doc/design_notes.rst gives the design failures met, each with its cause and fix, the crossing runs and the cost of the whole run.
