@@ -90,7 +90,7 @@ proc core::settled_start {folder name header netlist settings} {
 # limit they landed late and moved the output by up to 3% with AVDD, and at
 # 0.5 ns the fast_hot output still wandered by 1%, so every clocked run of
 # the core that is held to 1% steps at 0.25 ns. KLU solves the same matrix
-# about 12% faster than the default sparse solver.
+# about 11% faster than the default sparse solver.
 #
 # A clocked run of the core from its settled start, for length seconds,
 # with each output's mean over the last window. Returns iout0_ua to
