@@ -175,6 +175,19 @@ Left open in the block: the second pole lies at 1.6 to 2.3 MHz against a 2 MHz b
 
 **Subcircuit removal took the whole netlist.** The first removal of etamir_scres from the netlist, for the averaged start, used one regular expression whose leading greedy quantifier made the whole match greedy, so every cell after it went too. It is now a scan line by line, and a test checks that the other cells stay.
 
+2.6 Model and trim logic
+------------------------
+
+**Search on an array with short carries.** The real-number model (model/etamir.sv) fitted at tt from the extracted array gives bits of 10.4, 15.0, 28.2, 59.7, 107.6, 215.7 and 433.4 fF, so bit 4 is 5.6 fF below bits 0 to 3 together and bit 6 is 3.1 fF below bits 0 to 5 (the trim_model bench at tt on the working tree after commit ff06ab7, outside CI). Code 64 then gives less current than code 63. The search logic, which clears a bit when the output is above target, ended at code 64 at tt while code 62 lay nearest to 10 uA, two codes away, with the current at code 64 still within half a step (+0.21% on the model). The logic bench found the same on its development sets at 30 of 776 target points, always at those carries. The fix lies in the array: one, two and four more units on bits 4, 5 and 6 of each bank make every carry step positive. It needs a new drawing, so search_accuracy stays open.
+
+**First model-picked trim.** The first run of the trim on the fitted model (bench trim_model, the fit's clocked run at code 64 for 6 us and the run at the picked code for 3.5 us from an averaged start scaled by the fitted clocked-to-averaged ratio of 0.977) picked codes 64, 30 and 106 at tt, slow_cold and fast_hot and 61 to 66 in the first six mismatch samples. The transistors read +0.37, -0.95 and +0.70% and -3.3 to +0.92%, and the model disagreed with them by -0.59 to +3.4%, against the 0.5% of the specification. The transistor search of the trim bench gave +0.07 to +0.54% at the same corners. A settled run at code 64 at tt read 10.021 uA after 6 us from the plain averaged start and 10.037 uA after 3.5 us from the scaled one, so at least 0.15% of the disagreement is settling of one of the two runs. The trimmed rows therefore stay on the transistor search until the fit's runs are shown settled, and the model-picked trim is a review bench.
+
+**Comparator offset in the core.** The fit takes the offset from the core's own comparator with the clock stopped, by bisection over the trim resistor's source. At 0.1 ns steps over the whole 300 ns of each trial it cost 81 CPU seconds at tt. Breakpoints every 0.1 ns over the decision only, with free steps elsewhere and ten trials, gave the same trip point within 3 uV in 38 CPU seconds.
+
+**Flow core margin.** With the flow's default 1 um core margin the detailed router took 418 s and 64 iterations to clear three metal 3 spacing violations beside the via stacks of a metal 4 strap at the core's edge. A 4 um margin clears them in 4 iterations (38 s).
+
+**Icarus limits met by the logic bench.** ``$isunknown`` on a concatenation returned true for known constants, so each argument is tested alone. A procedural force on a variable is not supported, so the random and all-ones register states are written at time 0 instead.
+
 3 Crossings
 ===========
 

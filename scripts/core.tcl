@@ -65,8 +65,10 @@ proc core::cb_line {} {
 # point of the same core with the switched resistor averaged at its DC
 # value for the code, half unit and corner. header holds the models and
 # conditions (a file, then any lines that override it), netlist is the
-# cells file.
-proc core::settled_start {folder name header netlist settings} {
+# cells file. scale is the clocked output's ratio to the averaged one where
+# a fit has measured it: the averaged resistor is divided by it, so that
+# the start lies closer to the clocked final.
+proc core::settled_start {folder name header netlist settings {scale 1.0}} {
     set values [dict merge $core::defaults $settings]
     set word [dict get $values word]
     set half [dict get $values half]
@@ -76,7 +78,10 @@ proc core::settled_start {folder name header netlist settings} {
         [averaged::parts_deck $includes [core::cb_line] $word $half] \
         {cs_f cb_f r20_ohm r60_ohm}]
     dict with parts {}
-    set resistance [averaged::resistance $cs_f $cb_f $core::clock]
+    if {![string is double -strict $scale] || $scale < 0.8 || $scale > 1.25} {
+        error "settled start scaled by '$scale'"
+    }
+    set resistance [expr {[averaged::resistance $cs_f $cb_f $core::clock] / $scale}]
     set length [averaged::length $r20_ohm $r60_ohm $resistance]
 
     set cells [spice::file_text $netlist]
@@ -95,8 +100,8 @@ proc core::settled_start {folder name header netlist settings} {
 # A clocked run of the core from its settled start, for length seconds,
 # with each output's mean over the last window. Returns iout0_ua to
 # iout3_ua and any figures that more adds to the control block.
-proc core::settled_outputs {folder name header netlist settings length window {extra ""} {more ""} {wanted {}}} {
-    set start [core::settled_start $folder $name $header $netlist $settings]
+proc core::settled_outputs {folder name header netlist settings length window {extra ""} {more ""} {wanted {}} {scale 1.0}} {
+    set start [core::settled_start $folder $name $header $netlist $settings $scale]
     set control "save i(VO0) i(VO1) i(VO2) i(VO3) i(VAVDD) i(VDVDD)\noption klu\ntran 0.25n $length 0 0.25n"
     for {set out 0} {$out < 4} {incr out} {
         append control "\nmeas tran mean$out avg i(VO$out) from=[expr {$length - $window}] to=$length"

@@ -92,6 +92,46 @@ proc loop::elements {coreText sizing input} {
 }
 
 # ----------------------------------------------------------------------------
+# Loop broken at the OTA input
+# ----------------------------------------------------------------------------
+# The loop gain -v(A)/v(INP) goes to loop.txt, the operating point of node
+# A to va_v.
+# The sparse solver keeps the pivot order it chose at the lowest frequency,
+# which at slow_cold turned the sweep into noise above 3 kHz. A larger
+# relative pivot threshold keeps it well conditioned.
+proc loop::broken_deck {includes coreText sizing} {
+    set elements [loop::elements $coreText $sizing INP]
+    return [subst -nocommands {* averaged current loop, broken at the OTA input
+$includes
+VAVDD AVDD 0 {vdd}
+VEN EN 0 {vdd}
+VENB ENB 0 0
+$elements
+RO0 O0 P 100
+RO1 O1 P 100
+RO2 O2 P 100
+RO3 O3 P 100
+VP P 0 0.5
+LBRK A INP 1e9
+CBRK INP INJ 1
+VINJ INJ 0 dc 0 ac 1
+.options pivrel=0.1
+.control
+op
+let va = v(A)
+echo "va_v = \$&va"
+ac dec 40 0.1 100meg
+let loop = -v(A) / v(INP)
+let loop_re = real(loop)
+let loop_im = imag(loop)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt loop_re loop_im
+.endc
+.end}]
+}
+
+# ----------------------------------------------------------------------------
 # Clocked core
 # ----------------------------------------------------------------------------
 # Netlist text with the one element named replaced by a new line

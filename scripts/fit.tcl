@@ -1,0 +1,344 @@
+# ============================================================================
+# fit.tcl    Model parameters from block runs of the core
+# ============================================================================
+
+source [file join [file dirname [info script]] spice.tcl]
+source [file join [file dirname [info script]] averaged.tcl]
+source [file join [file dirname [info script]] core.tcl]
+source [file join [file dirname [info script]] model.tcl]
+source [file join [file dirname [info script]] waveform.tcl]
+source [file join [file dirname [info script]] loopgain.tcl]
+
+namespace eval fit {}
+
+set fit::vref   0.5
+set fit::rtrim  50e3
+
+# Clocked runs of the fit: length and averaging window
+set fit::length 6e-6
+set fit::window 1e-6
+
+# ----------------------------------------------------------------------------
+# Array and filter parts
+# ----------------------------------------------------------------------------
+# Each bank of the array seen from node A through its closed series switch,
+# at code 0 with the half unit out, then with each bit and the half unit
+# alone. CB and the comparator's filter parts are measured beside it. The
+# array stands alone here, so in a mismatch sample its MIM draws differ
+# from the core's. The gain, fitted on the core itself, takes up the
+# difference at code 64, and the steps per bit move by a fraction of a
+# unit's 0.3% sigma.
+proc fit::array_deck {includes cbLine vdd dvdd} {
+    set cb [join [lreplace [regexp -all -inline {\S+} $cbLine] 1 2 CBT 0]]
+    set settings {zero {} half {VH}}
+    for {set bit 0} {$bit < 7} {incr bit} {
+        lappend settings bit$bit [list VB$bit]
+    }
+    set control ""
+    foreach {bank on off} {a PA PB b PB PA} {
+        append control "alter V$on dc = $vdd\nalter V$off dc = 0\n"
+        append control "alter VG$on dc = 0\nalter VG$off dc = $vdd\n"
+        foreach {name sources} $settings {
+            foreach source $sources {
+                append control "alter $source dc = $dvdd\n"
+            }
+            append control "ac lin 1 1e6 1e6\n"
+            append control "let c_${bank}_$name = abs(imag(i(VA))) / (2 * pi * 1e6)\n"
+            append control "echo \"c_${bank}_$name = \$&c_${bank}_$name\"\n"
+            foreach source $sources {
+                append control "alter $source dc = 0\n"
+            }
+        }
+    }
+    return [subst -nocommands {* array and filter parts
+$includes
+VA A 0 dc 0.5 ac 1
+VPA PHIA 0 0
+VPB PHIB 0 0
+VGPA GNDA 0 0
+VGPB GNDB 0 0
+VB0 B0 0 0
+VB1 B1 0 0
+VB2 B2 0 0
+VB3 B3 0 0
+VB4 B4 0 0
+VB5 B5 0 0
+VB6 B6 0 0
+VH HALF 0 0
+XSC A 0 PHIA PHIB GNDA GNDB B0 B1 B2 B3 B4 B5 B6 HALF etamir_scres
+VCB CBT 0 dc 0 ac 1
+$cb
+VRF R 0 1
+XRF R RF 0 sky130_fd_pr__res_high_po w=1 l=400
+VRFS RF 0 0
+VCF CF 0 dc 0 ac 1
+XCF CF 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+.control
+$control
+ac lin 1 1e6 1e6
+let cb = abs(imag(i(VCB))) / (2 * pi * 1e6)
+let c_filter = abs(imag(i(VCF))) / (2 * pi * 1e6)
+echo "cb_f = \$&cb"
+echo "c_filter_f = \$&c_filter"
+op
+let r_filter = 1 / i(VRFS)
+echo "r_filter_ohm = \$&r_filter"
+.endc
+.end}]
+}
+
+# Capacitances of the array as the model takes them, the mean of the two
+# banks, from the figures of the array deck
+proc fit::array_parameters {found} {
+    set names {zero half bit0 bit1 bit2 bit3 bit4 bit5 bit6}
+    foreach name $names {
+        foreach bank {a b} {
+            set value [dict get $found c_${bank}_$name]
+            if {$value <= 0 || $value > 10e-12} {
+                error "bank $bank reads [expr {$value * 1e15}] fF with $name"
+            }
+        }
+        set $name [expr {0.5 * ([dict get $found c_a_$name] + [dict get $found c_b_$name])}]
+    }
+    set parameters [dict create c_zero $zero c_half [expr {$half - $zero}] \
+        cb [dict get $found cb_f]]
+    for {set bit 0} {$bit < 7} {incr bit} {
+        set step [expr {[set bit$bit] - $zero}]
+        if {$step <= 0} {
+            error "bit $bit adds [expr {$step * 1e15}] fF"
+        }
+        dict set parameters c_bit$bit $step
+    }
+    if {[dict get $parameters c_half] <= 0} {
+        error "half unit adds [expr {[dict get $parameters c_half] * 1e15}] fF"
+    }
+    set filter [expr {[dict get $found r_filter_ohm] * [dict get $found c_filter_f]}]
+    if {$filter <= 0} {
+        error "comparator filter time constant reads $filter s"
+    }
+    dict set parameters filter_tau $filter
+    return $parameters
+}
+
+proc fit::array {folder includes vdd dvdd} {
+    set wanted {cb_f c_filter_f r_filter_ohm}
+    foreach bank {a b} {
+        foreach name {zero half bit0 bit1 bit2 bit3 bit4 bit5 bit6} {
+            lappend wanted c_${bank}_$name
+        }
+    }
+    set found [spice::run $folder array [fit::array_deck $includes [core::cb_line] $vdd $dvdd] $wanted]
+    return [fit::array_parameters $found]
+}
+
+# ----------------------------------------------------------------------------
+# Comparator offset in the core
+# ----------------------------------------------------------------------------
+# The core powered with its clock stopped, IOUT0 fed through the 50 kOhm
+# trim resistor with its 2 pF of pin, and the comparator strobed once a
+# trial. The mirror's small leakage into IOUT0 shifts the pin from the
+# source, so the offset is taken between the pins, IOUT0 against VREF,
+# just before the strobe. A bisection over the source, 10 trials over
+# +/-10 mV, brackets the trip point within 10 uV. The StrongARM misreads
+# small inputs at a 1 ns step, so breakpoints every 0.1 ns cover its
+# decision and the run steps freely elsewhere.
+proc fit::offset_control {} {
+    return {save v(COMP) v(IOUT0) v(VREF) v(DVDD)
+let low = 0.49
+let high = 0.51
+let low_diff = 0
+let high_diff = 0
+let trial = 0
+while trial < 10
+  let middle = (low + high) / 2
+  alter VO0 dc = $&middle
+  tran 1n 260n
+  meas tran decision find v(COMP) at=255n
+  meas tran supply find v(DVDD) at=255n
+  meas tran pin find v(IOUT0) at=190n
+  meas tran reference find v(VREF) at=190n
+  let difference = pin - reference
+  if decision > 0.5 * supply
+    let high = middle
+    let high_diff = difference
+  else
+    let low = middle
+    let low_diff = difference
+  end
+  let trial = trial + 1
+end
+let offset_v = (low_diff + high_diff) / 2
+let edge = 0
+if low < 0.4901
+  let edge = 1
+end
+if high > 0.5099
+  let edge = 1
+end
+echo "offset_v = $&offset_v"
+echo "edge = $&edge"}
+}
+
+proc fit::offset {folder includes} {
+    set strobe "VST STBS 0 pulse(0 {dvdd} 200n 1n 1n 48n 1 1)"
+    set points "0 0"
+    for {set point 0} {$point <= 250} {incr point} {
+        append points [format " %.4en %d" [expr {199.0 + 0.1 * $point}] [expr {$point % 2}]]
+    }
+    append strobe "\nVBP BP 0 pwl($points)\nRBP BP 0 1meg"
+    set deck [core::deck "comparator offset in the core" $includes \
+        {word 64 half 1 vo0 0.5 rload0 50k tclk 1} \
+        "VPD PDNS 0 {dvdd}\n$strobe\nCPIN0 IOUT0 0 2p" [fit::offset_control]]
+    set found [spice::run $folder offset $deck {offset_v edge}]
+    if {[dict get $found edge] != 0} {
+        error "comparator never switched inside +/-10 mV"
+    }
+    return [dict get $found offset_v]
+}
+
+# ----------------------------------------------------------------------------
+# Loop settling and wake-up on the averaged loop
+# ----------------------------------------------------------------------------
+# The loop settles as one pole at its crossover, so tau is 1 / (2 pi fc)
+# from the stability bench's broken loop. The wake-up is the averaged
+# loop's, released from power-down with every output into 0.5 V. The
+# model holds the output at zero for delay and then lets it settle with
+# tau, so delay is the time to 1% less tau ln 100.
+proc fit::wake_deck {includes coreText sizing} {
+    set elements [loop::elements $coreText $sizing A]
+    return [subst -nocommands {* averaged loop released from power-down
+$includes
+VAVDD AVDD 0 {vdd}
+VEN EN 0 pwl(0 0 1u 0 1.001u {vdd})
+VENB ENB 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+$elements
+RO0 O0 P0 100
+RO1 O1 P 100
+RO2 O2 P 100
+RO3 O3 P 100
+VO0 P0 0 0.5
+VP P 0 0.5
+.control
+save v(EN) i(VO0)
+tran 10n 40u 0 10n
+linearize v(EN) i(VO0)
+let en = v(EN)
+let iout0 = i(VO0)
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt en iout0
+let done = 1
+echo "done = \$&done"
+.endc
+.end}]
+}
+
+# Time constant and delay of the model from the loop's crossover and the
+# averaged wake-up waveform. Returns tau, delay and the wake time, in s.
+proc fit::settling {crossover times enable currents} {
+    if {![string is double -strict $crossover] || $crossover <= 0} {
+        error "loop crossover reads '$crossover'"
+    }
+    set tau [expr {1.0 / (2.0 * acos(-1) * $crossover)}]
+    set half [expr {0.5 * [tcl::mathfunc::max {*}$enable]}]
+    set release ""
+    foreach time $times level $enable {
+        if {$level >= $half} {
+            set release $time
+            break
+        }
+    }
+    if {$release eq "" || $half <= 0} {
+        error "power-down is never released in the wake run"
+    }
+    set end [lindex $times end]
+    if {$end - $release < 20e-6} {
+        error "wake run ends [expr {($end - $release) * 1e6}] us after release"
+    }
+    set final [waveform::mean $times $currents [expr {$end - 4e-6}] $end]
+    if {$final <= 0} {
+        error "averaged loop settles at [expr {$final * 1e6}] uA"
+    }
+    set wake [waveform::settle_time $times $currents $final 0.01 $release]
+    set delay [expr {max(0.0, $wake - $tau * log(100.0))}]
+    return [list $tau $delay $wake]
+}
+
+proc fit::loop {folder includes} {
+    set coreText [spice::file_text [file join $core::rootDir cells etamir_core.spice]]
+    set sizing [loop::sizing $folder loop_parts $includes $coreText 64]
+    spice::run $folder loop [loop::broken_deck $includes $coreText $sizing] {va_v}
+    set columns [waveform::read [file join $folder loop.txt]]
+    lassign [loopgain::margin {*}[dict values $columns]] crossover margin
+
+    spice::run $folder wake [fit::wake_deck $includes $coreText $sizing] {done}
+    set wave [waveform::read [file join $folder wake.txt]]
+    foreach name {en iout0} {
+        if {![dict exists $wave $name]} {
+            error "wake waveform has no column $name"
+        }
+    }
+    set times [lindex [dict values $wave] 0]
+    return [fit::settling $crossover $times [dict get $wave en] [dict get $wave iout0]]
+}
+
+# ----------------------------------------------------------------------------
+# Gain and ripple on the clocked core
+# ----------------------------------------------------------------------------
+# IOUT0 in the trim fixture (50 kOhm, 2 pF), as the trimmed rows take it
+set fit::trimFixture {vo0 0 rload0 50k}
+set fit::trimPin "CPIN0 IOUT0 0 2p"
+
+# Output 0 of the averaged operating point written by a settled start
+proc fit::averaged_output {folder name} {
+    set text [spice::file_text [file join $folder ${name}_averaged.log]]
+    if {[regexp -all -line {^iout0\s*=} $text] != 1 ||
+        ![regexp -line {^iout0\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$} $text -> voltage] ||
+        $voltage <= 0} {
+        error "averaged operating point of $name has no single IOUT0 voltage"
+    }
+    return [expr {$voltage / $fit::rtrim}]
+}
+
+# The clocked core at a code with the half unit in, IOUT0 into the trim
+# resistor. Output 1 gives the 20 MHz ripple.
+proc fit::clocked {folder name header netlist code length {scale 1.0}} {
+    set window $fit::window
+    set from [expr {$length - $window}]
+    set more "meas tran swing1 pp i(VO1) from=$from to=$length
+let ripple = abs(swing1 / mean1)
+echo \"ripple = \$&ripple\""
+    set found [core::settled_outputs $folder $name $header $netlist \
+        [dict merge $fit::trimFixture [list word $code half 1]] $length $window \
+        $fit::trimPin $more ripple $scale]
+    dict set found averaged_ua [expr {1e6 * [fit::averaged_output $folder $name]}]
+    return $found
+}
+
+# ----------------------------------------------------------------------------
+# Whole fit
+# ----------------------------------------------------------------------------
+# Model parameters at the header's corner, with the figures of the fit:
+# the clocked output at code 64 and its ratio to the averaged operating
+# point, which later settled starts take off.
+proc fit::corner {folder header netlist vdd dvdd} {
+    set includes "$header\n.include $netlist"
+    set parameters [fit::array $folder $includes $vdd $dvdd]
+    dict set parameters offset [fit::offset $folder "$includes"]
+    lassign [fit::loop $folder $includes] tau delay wake
+    dict set parameters tau $tau
+    dict set parameters delay $delay
+
+    set clocked [fit::clocked $folder gain $header $netlist 64 $fit::length]
+    dict with clocked {}
+    dict set parameters vref   $fit::vref
+    dict set parameters f_clk  $core::clock
+    dict set parameters r_trim $fit::rtrim
+    dict set parameters ripple $ripple
+    dict set parameters gain 1.0
+    set gain [expr {1e-6 * $iout0_ua / [model::current $parameters 64 1]}]
+    dict set parameters gain $gain
+    model::check $parameters
+    return [dict create parameters $parameters iout64_ua $iout0_ua \
+        scale [expr {$iout0_ua / $averaged_ua}] wake $wake]
+}

@@ -1,0 +1,85 @@
+# ============================================================================
+# test_fit.tcl    Model fit from block figures against known answers
+# ============================================================================
+
+source [file join [file dirname [info script]] .. scripts fit.tcl]
+
+set workDir [file join [pwd] build tests fit]
+file mkdir $workDir
+
+# Array figures with bank A at its nominal and bank B 2% larger
+proc array_found {} {
+    set found [dict create cb_f 10e-12 c_filter_f 5e-12 r_filter_ohm 130e3]
+    foreach {bank scale} {a 1.0 b 1.02} {
+        dict set found c_${bank}_zero [expr {$scale * 1.4e-12}]
+        dict set found c_${bank}_half [expr {$scale * (1.4e-12 + 5e-15)}]
+        for {set bit 0} {$bit < 7} {incr bit} {
+            dict set found c_${bank}_bit$bit [expr {$scale * (1.4e-12 + 10e-15 * (1 << $bit))}]
+        }
+    }
+    return $found
+}
+
+check "array: bits, half unit and filter from the mean of the banks" {
+    set parameters [fit::array_parameters [array_found]]
+    expect_near [dict get $parameters c_zero] 1.414e-12 1e-16
+    expect_near [dict get $parameters c_bit6] [expr {1.01 * 640e-15}] 1e-18
+    expect_near [dict get $parameters c_bit0] [expr {1.01 * 10e-15}] 1e-19
+    expect_near [dict get $parameters c_half] [expr {1.01 * 5e-15}] 1e-19
+    expect_near [dict get $parameters filter_tau] 0.65e-6 1e-12
+    expect_near [dict get $parameters cb] 10e-12 1e-18
+}
+
+check "array: a bit that takes capacitance away fails" {
+    set found [array_found]
+    dict set found c_a_bit3 1.3e-12
+    dict set found c_b_bit3 1.3e-12
+    expect_error "*bit 3 adds*" {fit::array_parameters $found}
+}
+
+check "array: a missing figure fails" {
+    set found [array_found]
+    dict unset found c_b_half
+    expect_error "*" {fit::array_parameters $found}
+}
+
+# First-order settling of 10 uA with tau after a delay, released at 1 us
+proc settling_wave {delay tau} {
+    set times {}
+    set enable {}
+    set currents {}
+    for {set step 0} {$step <= 4000} {incr step} {
+        set t [expr {$step * 10e-9}]
+        lappend times $t
+        lappend enable [expr {$t >= 1e-6 ? 1.8 : 0.0}]
+        set since [expr {$t - 1e-6 - $delay}]
+        lappend currents [expr {$since > 0 ? 10e-6 * (1 - exp(-$since / $tau)) : 0.0}]
+    }
+    return [list $times $enable $currents]
+}
+
+check "settling: tau from the crossover and the delay from the wake" {
+    lassign [settling_wave 2e-6 1.5e-6] times enable currents
+    set crossover [expr {1.0 / (2 * acos(-1) * 1.5e-6)}]
+    lassign [fit::settling $crossover $times $enable $currents] tau delay wake
+    expect_near $tau 1.5e-6 1e-12
+    expect_near $wake [expr {2e-6 + 1.5e-6 * log(100)}] 20e-9
+    expect_near $delay 2e-6 20e-9
+}
+
+check "settling: a run that never releases or ends early fails" {
+    lassign [settling_wave 2e-6 1.5e-6] times enable currents
+    set low [lrepeat [llength $enable] 0.0]
+    expect_error "*never released*" {fit::settling 1e5 $times $low $currents}
+    expect_error "*ends*" {fit::settling 1e5 [lrange $times 0 1500] [lrange $enable 0 1500] [lrange $currents 0 1500]}
+    expect_error "*crossover*" {fit::settling -1 $times $enable $currents}
+}
+
+check "averaged output: IOUT0 over the trim resistor, one line only" {
+    write_file [file join $workDir one_averaged.log] "iout0 = 5.010256e-01\niout1 = 5.0e-01\n"
+    expect_near [fit::averaged_output $workDir one] [expr {0.5010256 / 50e3}] 1e-15
+    write_file [file join $workDir two_averaged.log] "iout0 = 5.0e-01\niout0 = 5.0e-01\n"
+    expect_error "*no single*" {fit::averaged_output $workDir two}
+    write_file [file join $workDir three_averaged.log] "iout0 = nan\n"
+    expect_error "*no single*" {fit::averaged_output $workDir three}
+}

@@ -80,6 +80,8 @@ In the same run `signoff run signoff/etamir_scres.toml` ended SIGNOFF PASS: DRC 
 
 The whole `.ci/run` took 47.8 minutes and 303 CPU minutes on 8 cores, against a target of 150 CPU minutes and 30 minutes, so on a machine with two cores it would not finish inside CI's 120 minutes. Most of it is the thirteen trim searches and the searches in the drift and duty benches, about 50 us of clocked core each.
 
+The trim logic rtl/etamir_trim.sv is a successive-approximation search in SystemVerilog: TRIM_START through a two-stage synchroniser, the first decision 1024 CLK cycles after the start and one every 512 cycles after it, one comparator strobe per bit, the half unit out during the search and in after it, and TRIM_WORD applied while TRIM_START is low. model/etamir.sv is the real-number model of the macro around it. The logic bench (benches/logic.tcl) checks the search on the model, including the power-up cases, stuck comparators and an aborted search, and the flow bench (benches/flow.tcl) takes the logic through the stock OpenROAD flow on sky130hd. At the time of writing the trimmed rows still come from the transistor search, and the trim on the fitted model is the review bench trim_model (doc/design_notes.rst, section 2.6).
+
 ## 3 Use
 
 The sign-off command `signoff`, installed on the design machines, is a tool that this project needs. It runs the benches under benches/ at the corners of signoff/etamir.limits.toml and holds each figure to the specification, and it runs DRC, LVS and the block row of the drawn array from signoff/etamir_scres.toml. Its last line decides: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item is listed in signoff/pending.
@@ -99,7 +101,13 @@ Review runs with no row of their own (every bit and carry step of the drawn arra
 
 The crossings of the specification's ranges are corners of review/crossings.toml for the core and review/crossings_scres.toml for the drawn array, which CI does not run; `signoff sim review/crossings.toml BENCH --corner NAME` runs one.
 
-Tcl 8.6, GNU make, ngspice 45, Magic, Netgen and the SKY130 kit under PDK_ROOT are required; KLayout redraws the layout picture.
+The trim on the fitted model, the noise estimate of the averaged loop (from .noise, an estimate only, because ngspice has no periodic noise analysis) and the datasheet generator:
+
+    make trim-model
+    make noise
+    make datasheet
+
+Tcl 8.6, GNU make, ngspice 45, Magic, Netgen, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, gnuplot and the SKY130 kit under PDK_ROOT are required; KLayout redraws the layout picture.
 
 ## 4 Documents
 
