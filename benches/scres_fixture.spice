@@ -1,14 +1,15 @@
 * ============================================================================
 * scres_fixture.spice    Array pins as the half and bits benches drive them
 * ============================================================================
-* The including deck sets b0 to b6 and hf with alterparam.
-.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 hf=0
+* The including deck sets b0 to b6, hf and the connected bank (bank 0 for
+* A, 1 for B) with alterparam.
+.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 hf=0 bank=0
 
 VA    A     0 dc 0.5 ac 1
-VPHA  PHIA  0 {vdd}
-VPHB  PHIB  0 0
-VGNA  GNDA  0 0
-VGNB  GNDB  0 {vdd}
+VPHA  PHIA  0 {(1 - bank) * vdd}
+VPHB  PHIB  0 {bank * vdd}
+VGNA  GNDA  0 {bank * vdd}
+VGNB  GNDB  0 {(1 - bank) * vdd}
 VC0   CODE0 0 {b0 * dvdd}
 VC1   CODE1 0 {b1 * dvdd}
 VC2   CODE2 0 {b2 * dvdd}

@@ -3,7 +3,7 @@
 # ============================================================================
 #
 # Run from the project root:
-#   klayout -zz -r layout/etamir_scres_png.py
+#   $PYTHON_EXE layout/etamir_scres_png.py
 
 import os
 import sys
@@ -12,8 +12,8 @@ import pya
 
 GDS = "build/layout/etamir_scres.gds"
 PNG = "doc/etamir_scres_layout.png"
-WIDTH = 1400
-HEIGHT = 560
+WIDTH = 2400
+HEIGHT = 300
 
 # Drawn layers only: wells, implants and the kit's identification layers
 # would hide the devices.
