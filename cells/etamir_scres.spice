@@ -8,7 +8,7 @@
 * Each bank joins node A for one whole CLK period while the other is
 * grounded. Both banks take the same code. Every cell has its own series
 * switch from the plate node and its own grounding switch, so its top
-* plate is grounded by the bank's phase and never floats, and the cell's
+* plate is grounded in each of its bank's grounding phases, and its
 * parasitics count with its units. Bits 0 and 1 are one and two unit
 * cells. Bits 2 to 6 are built from group cells of four units whose
 * switches are four times wider. The half unit is one unit cell in bank A
@@ -25,9 +25,10 @@ XSA     A     PHIA  PA   VSS  sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 a
 XGA     PA    GNDA  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * fixed part, 16 plates, centring the trim range on the drawn array
-XFA     PA    VSS    sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17 m=16 mult=16
+XFA     PA    VSS    sky130_fd_pr__cap_mim_m3_1 w=6.09 l=6.09 m=16 mult=16
 
-* bit 0, one unit cell
+* bit 0, one unit cell; the narrowest switch pair still gives R_on C far
+* below 0.3 ns
 XC0A1   T0A1  VSS    sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3 m=1 mult=1
 XS0A1   PA    CODE0  T0A1  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XG0A1   T0A1  GNDA   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -40,7 +41,8 @@ XC1A2   T1A2  VSS    sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3 m=1 mult=1
 XS1A2   PA    CODE1  T1A2  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XG1A2   T1A2  GNDA   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* bit 2, one group cell
+* bit 2, one group cell; switches four times the unit's, so that the
+* group's junctions count as those of four unit cells
 XC2A1   T2A1  VSS    sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3 m=4 mult=4
 XS2A1   PA    CODE2  T2A1  VSS  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XG2A1   T2A1  GNDA   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -154,7 +156,7 @@ XGHA    THA   GNDA   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 XSB     A     PHIB  PB   VSS  sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 XGB     PB    GNDB  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-XFB     PB    VSS    sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17 m=16 mult=16
+XFB     PB    VSS    sky130_fd_pr__cap_mim_m3_1 w=6.09 l=6.09 m=16 mult=16
 
 XC0B1   T0B1  VSS    sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3 m=1 mult=1
 XS0B1   PB    CODE0  T0B1  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

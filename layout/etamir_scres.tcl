@@ -12,7 +12,7 @@ set pitchX       2.8      ;# cell column pitch, one switch pair a column
 set pitchY       2.5      ;# unit row pitch
 set cellColumns  35       ;# cell columns each side of the centre column
 set unitSide     1.3      ;# 4.2 fF, a mean LSB of 6.3 fF with switches and route
-set plateSide    6.17     ;# 80 fF
+set plateSide    6.09     ;# 78 fF
 set plateGrid    8.2      ;# plate columns
 set plateRow     7.46     ;# plate rows
 set plateColumns 8        ;# each side, two plates a column
@@ -21,6 +21,7 @@ set track        0.33
 set gatePitch    0.6
 set switchPitch  1.4      ;# series and grounding switch of one cell
 set tailSlot     0.92     ;# group cell's tail from its column centre
+set tailReach    2.5      ;# tail beyond the group's top unit
 set shieldSlot   1.55     ;# VSS shield between columns
 set unitWidth    0.42     ;# cell switches, R_on C far below 0.3 ns
 set groupWidth   1.68     ;# four units, four times the unit switch
@@ -141,7 +142,7 @@ proc transistor_cell {name width} {
 proc draw_layout {} {
     foreach name {pitchX pitchY cellColumns unitSide plateSide plateGrid
                   plateRow plateColumns plateStart track gatePitch
-                  switchPitch tailSlot shieldSlot unitWidth groupWidth
+                  switchPitch tailSlot tailReach shieldSlot unitWidth groupWidth
                   portA portVss yGate yTap yTConn yShieldLo yLinePA yLineA
                   yLinePB yShieldHi yStack yPlane yRow0 yBottom out} {
         upvar #0 $name $name
@@ -271,7 +272,7 @@ proc draw_layout {} {
             paint_rect m4 $x [expr {$yPlane + 0.3}] \
                 [expr {$tailX + $track / 2}] [expr {$yPlane + 0.7}]
             paint_vline m4 $tailX [expr {$yPlane + 0.3}] \
-                [expr {$yRow0 + 3 * $pitchY}] $track
+                [expr {$yRow0 + 3 * $pitchY + $tailReach}] $track
         }
     }
 
@@ -334,7 +335,11 @@ proc draw_layout {} {
                     paint_vline li $pinAt $pinY [expr {$yTap + 0.1}] 0.17
                 }
                 line {
-                    paint_vline m1 $pinAt $pinY $lineY($target) 0.23
+                    # plate-node pins of both banks rise to the upper
+                    # line, so that each cell's top plate sees the same
+                    # riser beside it in either bank
+                    set top [expr {$target eq "A" ? $yLineA : $yLinePB}]
+                    paint_vline m1 $pinAt $pinY $top 0.23
                     via_stack $pinAt $lineY($target) m1 m2
                     lappend lineTaps($target) $pinAt
                 }
