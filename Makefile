@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all check build layout test signoff typical review supply-slow trim-model noise datasheet clean
+.PHONY: all check build layout test signoff typical review supply-slow noise datasheet clean
 
 all: check
 
@@ -47,11 +47,6 @@ typical:
 # AVDD ripple at 10 kHz on the clocked core, about 40 CPU minutes at tt
 supply-slow:
 	$(SIGNOFF) sim signoff/etamir.toml supply_slow --corner tt
-
-# The trim on the fitted model with the picked code applied to the core, at
-# every corner and in the ten mismatch samples
-trim-model:
-	$(SIGNOFF) sim signoff/etamir.toml trim_model
 
 # Output current noise of the averaged loop, an estimate from .noise
 noise:

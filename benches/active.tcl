@@ -10,19 +10,18 @@ foreach script {spice averaged core} {
 
 spice::require active.tcl {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR}
 
-# supply currents over the last microsecond, outputs loaded at 0.5 V
-set supplies {
-meas tran avdd_mean avg i(VAVDD) from=5e-6 to=6e-6
-meas tran dvdd_mean avg i(VDVDD) from=5e-6 to=6e-6
+# Supply currents over the last microsecond, outputs loaded at 0.5 V
+set from [expr {$core::length - 1e-6}]
+set supplies "meas tran avdd_mean avg i(VAVDD) from=$from to=$core::length
+meas tran dvdd_mean avg i(VDVDD) from=$from to=$core::length
 let iavdd_ua = -1e6 * avdd_mean
 let idvdd_ua = -1e6 * dvdd_mean
-echo "iavdd_ua = $&iavdd_ua"
-echo "idvdd_ua = $&idvdd_ua"
-}
+echo \"iavdd_ua = \$&iavdd_ua\"
+echo \"idvdd_ua = \$&idvdd_ua\""
 
 if {[catch {
     set found [core::settled_outputs $env(SIGNOFF_DIR) active ".include $env(SIGNOFF_HEADER)" \
-        $env(SIGNOFF_NETLIST) {word 64} 6e-6 1e-6 "" $supplies {iavdd_ua idvdd_ua}]
+        $env(SIGNOFF_NETLIST) {word 64} $core::length "" $supplies {iavdd_ua idvdd_ua}]
 } message]} {
     puts stderr "active.tcl: $message"
     exit 1

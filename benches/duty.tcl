@@ -1,10 +1,10 @@
 #!/usr/bin/env tclsh
 # ============================================================================
-# duty.tcl    Output shift with CLK duty after a trim at 50%
+# duty.tcl    Output shift with CLK duty at the fitted model's code
 # ============================================================================
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach script {spice averaged core trim} {
+foreach script {spice averaged core fit} {
     source [file join $root scripts $script.tcl]
 }
 
@@ -18,18 +18,21 @@ proc width_for {duty} {
     return [format %.4gn [expr {$duty * 50.0 - 1.0}]]
 }
 
-# Output 0 at the trimmed code and a duty, at the corner's own conditions
+# Output 0 at the code and a duty, at the corner's own conditions. Clocked
+# starts take the fit's ratio of clocked to averaged output.
 proc output_at {code duty} {
-    global folder netlist header
+    global folder netlist header scale
     set found [core::settled_outputs $folder duty_[expr {round($duty * 100)}] $header $netlist \
-        [list word $code half 1 width [width_for $duty]] 6e-6 1e-6]
+        [list word $code half 1 width [width_for $duty]] $fit::length "" "" {} $scale]
     return [dict get $found iout0_ua]
 }
 
 if {[catch {
     set conditions "$header\n.temp 27\n.param vdd=1.8 dvdd=1.8"
-    set search [trim::figures [core::search $folder $conditions $netlist 1.8] 10.0]
-    set code [dict get $search code]
+    set fit [fit::trim $folder $conditions $netlist 1.8 1.8]
+    set code [dict get $fit search code]
+    set scale [dict get $fit scale]
+
     set reference [output_at $code 0.5]
     set shifts {}
     foreach duty {0.4 0.45 0.55 0.6} {
@@ -42,6 +45,7 @@ if {[catch {
 }
 
 puts "code = $code"
+puts [format "gain = %.6g" [dict get $fit parameters gain]]
 puts [format "iout_ref_ua = %.5g" $reference]
 foreach shift $shifts {
     puts [format "shift_pct = %.4g" $shift]

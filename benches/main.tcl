@@ -12,7 +12,7 @@ spice::require main.tcl {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR}
 
 if {[catch {
     set found [core::settled_outputs $env(SIGNOFF_DIR) main \
-        ".include $env(SIGNOFF_HEADER)" $env(SIGNOFF_NETLIST) {word 64} 6e-6 1e-6]
+        ".include $env(SIGNOFF_HEADER)" $env(SIGNOFF_NETLIST) {word 64} $core::length]
 } message]} {
     puts stderr "main.tcl: $message"
     exit 1

@@ -33,17 +33,16 @@ set limit 0.25n
 set coreFile [file join $root cells etamir_core.spice]
 set coreText [spice::file_text $coreFile]
 set fixtureText [spice::file_text [file join $root benches fixture.spice]]
-set cellsText [spice::file_text $env(SIGNOFF_NETLIST)]
 
-set parameters ".param vo=0.5 vo0=0.5 rload0=100 tclk=0 nclk=0 width=24n word=$code\
-half=1 ramp=1 tramp=1n"
+set parameters ".param vo=0.5 vo0=0.5 rload0=100 tclk=$loop::first_edge nclk=0 width=24n\
+word=$code half=1 ramp=1 tramp=1n"
 
 if {[catch {
     set sizing [loop::sizing $folder parts $includes $coreText $code]
     set fixture [loop::replace_element $fixtureText VREFS \
         "VREFS VREFS 0 pwl(0 0.5 $start 0.5 [expr {$start + 1e-9}] [expr {0.5 + $rise}])"]
-    set initial [loop::settled_start $folder start $header $cellsText $coreFile \
-        $parameters $fixture [dict get $sizing length]]
+    set initial [loop::settled_start $folder start $includes $coreFile \
+        $parameters $fixture [dict get $sizing length] $sizing]
 
     set control "save i(VO0)\noption klu\ntran 1n $stop 0 $limit\nlet iout0 = i(VO0)\n"
     append control "set wr_singlescale\nset wr_vecnames\nwrdata step.txt iout0\n"

@@ -33,7 +33,6 @@ if {[info exists env(SIGNOFF_VOUT)]} { set vout $env(SIGNOFF_VOUT) }
 set coreFile [file join $root cells etamir_core.spice]
 set coreText [spice::file_text $coreFile]
 set fixtureText [spice::file_text [file join $root benches fixture.spice]]
-set cellsText [spice::file_text $env(SIGNOFF_NETLIST)]
 
 # ----------------------------------------------------------------------------
 # Averaged closed loop, AC on AVDD
@@ -84,8 +83,8 @@ proc transient_window {frequency} {
     return [expr {$period * ceil(1e-6 / $period - 1e-9)}]
 }
 
-set parameters ".param vo=$vout vo0=$vout rload0=100 tclk=0 nclk=0 width=24n word=$code\
-half=1 ramp=1 tramp=1n"
+set parameters ".param vo=$vout vo0=$vout rload0=100 tclk=$loop::first_edge nclk=0\
+width=24n word=$code half=1 ramp=1 tramp=1n"
 
 if {[catch {
     set sizing [loop::sizing $folder parts $includes $coreText $code]
@@ -105,8 +104,8 @@ if {[catch {
     foreach frequency $frequencies {
         set fixture [rippled_fixture $frequency]
         if {$start eq ""} {
-            set start [loop::settled_start $folder start $header $cellsText $coreFile \
-                $parameters $fixture [dict get $sizing length]]
+            set start [loop::settled_start $folder start $includes $coreFile \
+                $parameters $fixture [dict get $sizing length] $sizing]
         }
         set window [transient_window $frequency]
         set drift [ripple::common_period $frequency $loop::clock]

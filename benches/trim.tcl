@@ -1,27 +1,48 @@
 #!/usr/bin/env tclsh
 # ============================================================================
-# trim.tcl    Trim search on the core's own comparator
+# trim.tcl    Trim on the fitted model, code applied to the core
 # ============================================================================
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach script {spice averaged core trim} {
+foreach script {spice averaged core fit} {
     source [file join $root scripts $script.tcl]
 }
 
-spice::require trim.tcl {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_DVDD}
+spice::require trim.tcl {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_DVDD}
+set folder $env(SIGNOFF_DIR)
+set header ".include $env(SIGNOFF_HEADER)"
+set netlist $env(SIGNOFF_NETLIST)
 
 if {[catch {
-    set found [core::search $env(SIGNOFF_DIR) ".include $env(SIGNOFF_HEADER)" \
-        $env(SIGNOFF_NETLIST) $env(SIGNOFF_DVDD)]
-    set figures [trim::figures $found 10.0]
+    set fit [fit::trim $folder $header $netlist $env(SIGNOFF_VDD) $env(SIGNOFF_DVDD)]
+    set parameters [dict get $fit parameters]
+    set search [dict get $fit search]
+    set code [dict get $search code]
+
+    # picked code on the transistors, started with the fit's own ratio
+    set trimmed [fit::clocked $folder trimmed $header $netlist $code $fit::length \
+        [dict get $fit scale]]
+    set iout [dict get $trimmed iout0_ua]
+    set modelled [dict get $search iout_ua]
+    set next [expr {$code < 127 ? $code + 1 : $code - 1}]
+    set step [expr {abs([model::current $parameters $next 1] / [model::current $parameters $code 1] - 1.0)}]
 } message]} {
     puts stderr "trim.tcl: $message"
     exit 1
 }
 
-dict with figures {}
+# Fitted model
+puts [fit::report $parameters]
+puts [format "iout64_ua = %.6g" [dict get $fit iout64_ua]]
+
+# Search on the model
 puts "code = $code"
-puts [format "iout_ua = %.5g" $iout_ua]
-puts [format "iout_error_pct = %.4g" $iout_error_pct]
-puts [format "step_pct = %.4g" $step_pct]
-puts [format "half_lsb = %.4g" $half_lsb]
+puts "best_code = [dict get $search best_code]"
+puts "search_error_codes = [expr {abs([dict get $search search_error_codes])}]"
+puts [format "model_iout_ua = %.6g" $modelled]
+puts [format "step_pct = %.4g" [expr {100.0 * $step}]]
+
+# Transistors at the picked code
+puts [format "iout_ua = %.6g" $iout]
+puts [format "iout_error_pct = %.4g" [expr {100.0 * ($iout - 10.0) / 10.0}]]
+puts [format "model_error_pct = %.4g" [expr {100.0 * ($modelled - $iout) / $iout}]]

@@ -1,5 +1,5 @@
 # ============================================================================
-# averaged.tcl    Averaged switched resistor and settled starting points
+# averaged.tcl    Averaged switched resistor and clocked starting state
 # ============================================================================
 
 namespace eval averaged {}
@@ -88,59 +88,113 @@ echo "r60_ohm = \$&r60"
 }
 
 # ----------------------------------------------------------------------------
-# Settled starting point
+# Clocked starting state
 # ----------------------------------------------------------------------------
-# The netlist text without one subcircuit, so that a stand-in can take its
-# name
-proc averaged::without_cell {text cell} {
-    set kept {}
-    set inside 0
-    set count 0
-    foreach line [split $text "\n"] {
-        if {!$inside && [regexp -nocase "^\\s*\\.subckt\\s+$cell\\s" $line]} {
-            set inside 1
-            incr count
-        } elseif {$inside && [regexp -nocase {^\s*\.ends} $line]} {
-            set inside 0
-        } elseif {!$inside} {
-            lappend kept $line
-        }
+# The core's text with the averaged kit resistor joined from node A to VSS.
+# The sky130 mismatch draws follow the order of the devices, so the resistor
+# goes in as the core's last element, where the core's own devices keep the
+# draws that they take in the clocked netlist. The array stays in place,
+# since a bank at DC is only capacitance on node A.
+proc averaged::with_resistor {coreText length} {
+    if {![string is double -strict $length] || $length <= 0} {
+        error "averaged resistor length '$length' is not a positive number"
     }
-    if {$count != 1 || $inside} {
-        error "netlist holds $count whole definitions of $cell, not one"
+    set line [format "XAVG A VSS VSS sky130_fd_pr__res_high_po w=1 l=%.3f" $length]
+    set count [regsub -all -nocase -line {^(\s*\.ends\s+etamir_core\M.*)$} $coreText \
+        "$line\n\\1" joined]
+    if {$count != 1} {
+        error "netlist holds $count ends of etamir_core, not one"
     }
-    return [join $kept "\n"]
+    return $joined
 }
 
-# etamir_scres replaced by the averaged kit resistor, for the operating point
-# from which clocked runs start
-proc averaged::stand_in {length} {
-    return [format {.subckt etamir_scres A VSS PHIA PHIB GNDA GNDB CODE0 CODE1 CODE2 CODE3 CODE4
-+ CODE5 CODE6 HALF
-XR A VSS VSS sky130_fd_pr__res_high_po w=1 l=%.3f
-.ends etamir_scres} $length]
+# Node A just after a handover: the arriving bank, discharged, shares the
+# charge of CB, which held the top of the sawtooth. The loop holds the mean
+# of the sawtooth, so the low point is 2 Va CB / (2 CB + Cs).
+proc averaged::low_point {average cb cs} {
+    foreach {name value} [list average $average cb $cb cs $cs] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "sawtooth low point: $name '$value' is not a positive number"
+        }
+    }
+    return [expr {2.0 * $average * $cb / (2.0 * $cb + $cs)}]
 }
 
 # Turns the node voltages that ngspice prints after "print all" into .ic
-# lines for the nodes under prefix. The switched resistor's own nodes are
-# left free.
-proc averaged::initial_conditions {text prefix} {
+# lines for the nodes under prefix. Nodes inside the instances named in
+# free (the array and the averaged resistor) are left to the initial
+# operating point, and nodes in fixed take the value given instead.
+proc averaged::initial_conditions {text prefix {free {xsc xavg}} {fixed {}}} {
     set lines {}
+    set seen {}
     set escaped [string map {. \\.} $prefix]
     foreach line [split $text "\n"] {
         if {![regexp "^\\s*(${escaped}\[^\\s=#\]+)\\s*=\\s*(\\S+)\\s*\$" $line -> node value]} {
             continue
         }
-        if {[string match -nocase "*.xsc.*" $node]} {
+        set inside 0
+        foreach instance $free {
+            if {[string match -nocase "${prefix}${instance}.*" $node]} {
+                set inside 1
+            }
+        }
+        if {$inside} {
             continue
         }
         if {![string is double -strict $value]} {
             error "node $node reads '$value' at the averaged operating point"
+        }
+        set key [string tolower $node]
+        if {[dict exists $fixed $key]} {
+            set value [dict get $fixed $key]
+            lappend seen $key
         }
         lappend lines ".ic v($node)=$value"
     }
     if {[llength $lines] == 0} {
         error "no node under $prefix in the averaged operating point"
     }
+    foreach key [dict keys $fixed] {
+        if {$key ni $seen} {
+            error "node $key is not in the averaged operating point"
+        }
+    }
     return [join $lines "\n"]
+}
+
+# Names of the nodes under prefix in a printed operating point, those
+# inside the instances named in free left out
+proc averaged::node_names {text prefix free} {
+    set names {}
+    set escaped [string map {. \\.} $prefix]
+    foreach line [split $text "\n"] {
+        if {![regexp "^\\s*(${escaped}\[^\\s=#\]+)\\s*=" $line -> node]} {
+            continue
+        }
+        set inside 0
+        foreach instance $free {
+            if {[string match -nocase "${prefix}${instance}.*" $node]} {
+                set inside 1
+            }
+        }
+        if {!$inside} {
+            lappend names $node
+        }
+    }
+    if {[llength $names] == 0} {
+        error "no node under $prefix in the operating point"
+    }
+    return $names
+}
+
+# The value of one node in the printed operating point
+proc averaged::node_value {text node} {
+    set escaped [string map {. \\.} $node]
+    set count [regexp -all -nocase -line "^\\s*${escaped}\\s*=" $text]
+    if {$count != 1 ||
+        ![regexp -nocase -line "^\\s*${escaped}\\s*=\\s*(\\S+)\\s*\$" $text -> value] ||
+        ![string is double -strict $value] || [string match -nocase *n* $value]} {
+        error "averaged operating point holds no single value of $node"
+    }
+    return $value
 }

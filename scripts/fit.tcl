@@ -14,9 +14,9 @@ namespace eval fit {}
 set fit::vref   0.5
 set fit::rtrim  50e3
 
-# Clocked runs of the fit: length and averaging window
-set fit::length 6e-6
-set fit::window 1e-6
+# Clocked runs started with the fit's own ratio of clocked to averaged
+# output begin closer to their final, so they are shorter than the others
+set fit::length 5e-6
 
 # ----------------------------------------------------------------------------
 # Array and filter parts
@@ -289,9 +289,9 @@ proc fit::loop {folder includes} {
 set fit::trimFixture {vo0 0 rload0 50k}
 set fit::trimPin "CPIN0 IOUT0 0 2p"
 
-# Output 0 of the averaged operating point written by a settled start
+# Output 0 of the averaged operating point written by a clocked start
 proc fit::averaged_output {folder name} {
-    set text [spice::file_text [file join $folder ${name}_averaged.log]]
+    set text [spice::file_text [file join $folder ${name}_averaged_up.log]]
     if {[regexp -all -line {^iout0\s*=} $text] != 1 ||
         ![regexp -line {^iout0\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$} $text -> voltage] ||
         $voltage <= 0} {
@@ -301,15 +301,17 @@ proc fit::averaged_output {folder name} {
 }
 
 # The clocked core at a code with the half unit in, IOUT0 into the trim
-# resistor. Output 1 gives the 20 MHz ripple.
-proc fit::clocked {folder name header netlist code length {scale 1.0}} {
-    set window $fit::window
-    set from [expr {$length - $window}]
+# resistor. Output 1 gives the 20 MHz ripple over the last microsecond.
+proc fit::clocked {folder name header netlist code length {scale ""}} {
+    if {$scale eq ""} {
+        set scale $core::ratio
+    }
+    set from [expr {$length - 1e-6}]
     set more "meas tran swing1 pp i(VO1) from=$from to=$length
-let ripple = abs(swing1 / mean1)
+let ripple = abs(swing1 / late1)
 echo \"ripple = \$&ripple\""
     set found [core::settled_outputs $folder $name $header $netlist \
-        [dict merge $fit::trimFixture [list word $code half 1]] $length $window \
+        [dict merge $fit::trimFixture [list word $code half 1]] $length \
         $fit::trimPin $more ripple $scale]
     dict set found averaged_ua [expr {1e6 * [fit::averaged_output $folder $name]}]
     return $found
@@ -319,8 +321,9 @@ echo \"ripple = \$&ripple\""
 # Whole fit
 # ----------------------------------------------------------------------------
 # Model parameters at the header's corner, with the figures of the fit:
-# the clocked output at code 64 and its ratio to the averaged operating
-# point, which later settled starts take off.
+# the clocked output at code 64, and its ratio to the output of the
+# averaged operating point at the same code, by which later clocked starts
+# scale the averaged resistor.
 proc fit::corner {folder header netlist vdd dvdd} {
     set includes "$header\n.include $netlist"
     set parameters [fit::array $folder $includes $vdd $dvdd]
@@ -329,7 +332,7 @@ proc fit::corner {folder header netlist vdd dvdd} {
     dict set parameters tau $tau
     dict set parameters delay $delay
 
-    set clocked [fit::clocked $folder gain $header $netlist 64 $fit::length]
+    set clocked [fit::clocked $folder gain $header $netlist 64 $core::length]
     dict with clocked {}
     dict set parameters vref   $fit::vref
     dict set parameters f_clk  $core::clock
@@ -340,5 +343,31 @@ proc fit::corner {folder header netlist vdd dvdd} {
     dict set parameters gain $gain
     model::check $parameters
     return [dict create parameters $parameters iout64_ua $iout0_ua \
-        scale [expr {$iout0_ua / $averaged_ua}] wake $wake]
+        scale [expr {$core::ratio * $iout0_ua / $averaged_ua}] wake $wake]
+}
+
+# The fit at the header's corner, then the search on the model. Returns
+# the fit with the search's figures under search.
+proc fit::trim {folder header netlist vdd dvdd} {
+    set fit [fit::corner $folder $header $netlist $vdd $dvdd]
+    dict set fit search [model::search [file join $folder model] [dict get $fit parameters]]
+    return $fit
+}
+
+# Fitted model parameters as printed figures, in the units of their names
+proc fit::report {parameters} {
+    set lines {}
+    lappend lines [format "gain = %.6g" [dict get $parameters gain]]
+    lappend lines [format "c_zero_ff = %.6g" [expr {1e15 * [dict get $parameters c_zero]}]]
+    for {set bit 0} {$bit < 7} {incr bit} {
+        lappend lines [format "c_bit${bit}_ff = %.6g" [expr {1e15 * [dict get $parameters c_bit$bit]}]]
+    }
+    lappend lines [format "c_half_ff = %.6g" [expr {1e15 * [dict get $parameters c_half]}]]
+    lappend lines [format "cb_pf = %.6g" [expr {1e12 * [dict get $parameters cb]}]]
+    lappend lines [format "offset_mv = %.5g" [expr {1e3 * [dict get $parameters offset]}]]
+    lappend lines [format "tau_us = %.5g" [expr {1e6 * [dict get $parameters tau]}]]
+    lappend lines [format "delay_us = %.5g" [expr {1e6 * [dict get $parameters delay]}]]
+    lappend lines [format "ripple_pct = %.5g" [expr {100.0 * [dict get $parameters ripple]}]]
+    lappend lines [format "filter_us = %.5g" [expr {1e6 * [dict get $parameters filter_tau]}]]
+    return [join $lines "\n"]
 }

@@ -143,15 +143,15 @@ proc loop::replace_element {text name line} {
     return $replaced
 }
 
-# The core in the fixture, powered up, with extra element lines and a
-# control block. parameters is the fixture's .param line.
-proc loop::core_deck {title includes coreFile parameters fixture extra control} {
+# The core in the fixture, powered up unless power is 0, with extra element
+# lines and a control block. parameters is the fixture's .param line.
+proc loop::core_deck {title includes coreFile parameters fixture extra control {power "{dvdd}"}} {
     return "* $title
 $includes
 .include $coreFile
 $parameters
 $fixture
-VPD PDNS 0 {dvdd}
+VPD PDNS 0 $power
 VST STBS 0 0
 $extra
 .control
@@ -160,17 +160,82 @@ $control
 .end"
 }
 
-# .ic lines for a settled start: the operating point of the same deck with
-# etamir_scres replaced by the averaged resistor of the given length.
-# header brings in the models, cellsText is the netlist of the cells.
-proc loop::settled_start {folder name header cellsText coreFile parameters fixture length} {
-    set averaged [file join $folder ${name}_cells.spice]
+# ----------------------------------------------------------------------------
+# Clocked starting state
+# ----------------------------------------------------------------------------
+# A clocked run starts just after a handover. The clock generator holds one
+# bank on node A and grounds the other, and the first CLK rising edge comes
+# one period later less the clock generator's delay from CLK to the series
+# phases, about 4 ns at tt, so that the first period has its normal length.
+set loop::first_edge 46n
+
+# .ic lines for a clocked start. The operating point of the core with the
+# averaged resistor of the given length joined at node A gives the gate
+# line, the bias and every other node (name_up.log holds it). Node A and CB take the sawtooth's low
+# point, and the array's own nodes are left to the initial operating point,
+# which puts the joined bank at node A and the grounded one at zero. parts
+# holds cs and cb at the run's code. includes brings in the models and
+# cells, parameters is the fixture's .param line.
+proc loop::settled_start {folder name includes coreFile parameters fixture length parts {probe ""}} {
+    set averaged [file join $folder ${name}_core.spice]
     set handle [open $averaged w]
-    puts $handle [averaged::without_cell $cellsText etamir_scres]
-    puts $handle [averaged::stand_in $length]
+    puts $handle [averaged::with_resistor [spice::file_text $coreFile] $length]
     close $handle
-    set deck [loop::core_deck "averaged operating point" "$header\n.include $averaged" \
-        $coreFile $parameters $fixture "" "op\nprint all\nlet done = 1\necho \"done = \$&done\""]
-    spice::run $folder $name $deck {done}
-    return [averaged::initial_conditions [spice::file_text [file join $folder $name.log]] xdut.]
+    set control "op\nprint all\nlet done = 1\necho \"done = \$&done\"\n$probe"
+
+    spice::run $folder ${name}_down [loop::core_deck "power-down operating point" \
+        $includes $averaged $parameters $fixture "" $control 0] {done}
+    set down [spice::file_text [file join $folder ${name}_down.log]]
+    spice::run $folder ${name}_up [loop::core_deck "averaged operating point" \
+        $includes $averaged $parameters $fixture "" $control] {done}
+    set up [spice::file_text [file join $folder ${name}_up.log]]
+
+    # The toggle stage's latches are bistable at DC, and in a mismatch
+    # sample the operating point held both series phases high. Power-down
+    # sets their state, so a short run with CLK low starts the clock
+    # generator's nodes from the power-down point and every other node
+    # from the averaged one, and its last values are taken.
+    set nodes [averaged::node_names $up xdut. {xsc xavg}]
+    set initial [averaged::initial_conditions $up xdut. {xsc xavg xcg}]
+    append initial "\n" [averaged::initial_conditions $down xdut.xcg. {}]
+    set end 20e-9
+    set control "option klu\ntran 0.1n $end 0 0.1n\n"
+    set wanted {}
+    foreach node $nodes {
+        set index [llength $wanted]
+        append control "meas tran final$index find v($node) at=$end\n"
+        append control "echo \"node$index = \$&final$index\"\n"
+        lappend wanted node$index
+    }
+    append control $probe
+    set found [spice::run $folder $name [loop::core_deck "averaged point, clock generator from power-down" \
+        $includes $averaged $parameters $fixture $initial $control] $wanted]
+    set text "avdd = [averaged::node_value $up avdd]\n"
+    set index 0
+    foreach node $nodes {
+        append text "$node = [dict get $found node$index]\n"
+        incr index
+    }
+    loop::check_phases $text
+
+    set low [averaged::low_point [averaged::node_value $text xdut.a] \
+        [dict get $parts cb] [dict get $parts cs]]
+    return [averaged::initial_conditions $text xdut. {xsc xavg} [dict create xdut.a $low]]
+}
+
+# The toggle stage must hold one bank on node A at the operating point. A
+# latch left between its states would join both banks or neither.
+proc loop::check_phases {text} {
+    set supply [averaged::node_value $text avdd]
+    set phases {}
+    foreach node {xdut.phia xdut.phib} {
+        set level [expr {[averaged::node_value $text $node] / $supply}]
+        if {$level > 0.1 && $level < 0.9} {
+            error "$node sits at [format %.2f $level] of AVDD at the averaged operating point"
+        }
+        lappend phases [expr {$level >= 0.9}]
+    }
+    if {[lindex $phases 0] == [lindex $phases 1]} {
+        error "both series phases are [expr {[lindex $phases 0] ? "high" : "low"}] at the averaged operating point"
+    }
 }

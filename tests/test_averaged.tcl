@@ -1,5 +1,5 @@
 # ============================================================================
-# test_averaged.tcl    Averaged resistor and settled starting points
+# test_averaged.tcl    Averaged resistor and clocked starting state
 # ============================================================================
 
 source [file join [file dirname [info script]] .. scripts averaged.tcl]
@@ -42,31 +42,61 @@ check "resistor length from two measured lengths" {
     expect_error "*positive*" {averaged::resistance 0 10e-12 20e6}
 }
 
-check "one subcircuit leaves the netlist, the others stay" {
-    set text ".subckt etamir_ota A B\nM1 a b\n.ends etamir_ota\n.SUBCKT etamir_scres A VSS\nC1 A VSS 1p\n.ends\n.subckt etamir_mirror X\nR1 x 0 1\n.ends etamir_mirror"
-    set stripped [averaged::without_cell $text etamir_scres]
-    if {[string match -nocase "*scres*" $stripped] || [string match "*C1 A*" $stripped]} {
-        error "etamir_scres is still in '$stripped'"
-    }
-    foreach kept {"M1 a b" "R1 x 0 1" ".ends etamir_ota" ".ends etamir_mirror"} {
-        if {[string first $kept $stripped] < 0} {
-            error "'$kept' was removed"
-        }
-    }
-    expect_error "*0 whole definitions*" {averaged::without_cell $text etamir_clkgen}
-    expect_error "*not one*" {averaged::without_cell ".subckt etamir_scres A\nC1 A 0 1p\n" etamir_scres}
+check "the averaged resistor is the core's last element, the array stays" {
+    set core ".subckt etamir_core A VSS\nXSC A VSS P etamir_scres\nXCMP A VSS etamir_comparator\nCWA A VSS 40f\n.ends etamir_core\n.subckt other X\n.ends other"
+    set lines [split [averaged::with_resistor $core 73.8684] "\n"]
+    expect_equal [lindex $lines 1] "XSC A VSS P etamir_scres"
+    expect_equal [lindex $lines 3] "CWA A VSS 40f"
+    expect_equal [lindex $lines 4] "XAVG A VSS VSS sky130_fd_pr__res_high_po w=1 l=73.868"
+    expect_equal [lindex $lines 5] ".ends etamir_core"
+    expect_equal [lindex $lines 7] ".ends other"
+    expect_error "*0 ends*" {averaged::with_resistor ".subckt other X\n.ends other" 50}
+    expect_error "*2 ends*" {averaged::with_resistor "$core\n$core" 50}
+    expect_error "*positive*" {averaged::with_resistor $core 0}
 }
 
-check "node voltages become .ic lines, the switched resistor's own left free" {
-    set log "Circuit: x\nin = 2.000000e+00\nv1#branch = -1.0e-03\nxdut.gl = 1.25e+00\nxdut.xota.stage1 = 3.1e-01\nxdut.xsc.xr.n1 = 2.5e-01\nxdut.a = 5.0e-01\n"
+check "sawtooth low point after a handover" {
+    # 10 pF and 1.844 pF about 0.5 V: 2 x 0.5 x 10 / 21.844
+    expect_near [averaged::low_point 0.5 10e-12 1.844e-12] 0.457791 1e-6
+    # the mean of the low point and the top of the sawtooth is the average
+    set low [averaged::low_point 0.5 10e-12 2e-12]
+    set high [expr {$low * 12.0 / 10.0}]
+    expect_near [expr {($low + $high) / 2}] 0.5 1e-12
+    expect_error "*cs*" {averaged::low_point 0.5 10e-12 -1}
+    expect_error "*average*" {averaged::low_point x 10e-12 1e-12}
+}
+
+check "node voltages become .ic lines, the array and resistor left free" {
+    set log "Circuit: x\nin = 2.000000e+00\nv1#branch = -1.0e-03\nxdut.gl = 1.25e+00\nxdut.xota.stage1 = 3.1e-01\nxdut.xsc.n1 = 2.5e-01\nxdut.xavg.rb = 2.5e-01\nxdut.a = 5.0e-01\n"
     set lines [split [averaged::initial_conditions $log xdut.] "\n"]
     expect_equal [llength $lines] 3
     expect_equal [lindex $lines 0] ".ic v(xdut.gl)=1.25e+00"
     expect_equal [lindex $lines 1] ".ic v(xdut.xota.stage1)=3.1e-01"
     expect_equal [lindex $lines 2] ".ic v(xdut.a)=5.0e-01"
+
+    set lines [split [averaged::initial_conditions $log xdut. {xsc xavg} {xdut.a 0.4578}] "\n"]
+    expect_equal [lindex $lines 2] ".ic v(xdut.a)=0.4578"
+    expect_equal [lindex $lines 0] ".ic v(xdut.gl)=1.25e+00"
+    expect_error "*xdut.b is not*" {averaged::initial_conditions $log xdut. {xsc xavg} {xdut.b 0.4}}
+}
+
+check "one node of the operating point" {
+    set log "avdd = 1.800000e+00\nxdut.a = 4.999635e-01\nxdut.ab = 1.2\n"
+    expect_near [averaged::node_value $log xdut.a] 0.4999635 1e-12
+    expect_near [averaged::node_value $log avdd] 1.8 1e-12
+    expect_error "*no single*" {averaged::node_value $log xdut.gl}
+    expect_error "*no single*" {averaged::node_value "$log$log" xdut.a}
+    expect_error "*no single*" {averaged::node_value "xdut.a = nan\n" xdut.a}
 }
 
 check "a garbled or empty operating point fails" {
     expect_error "*reads*" {averaged::initial_conditions "xdut.gl = nan?\n" xdut.}
     expect_error "*no node*" {averaged::initial_conditions "in = 2.0\n" xdut.}
+}
+
+check "node names of the operating point, the array's own left out" {
+    set log "avdd = 1.8\nxdut.gl = 1.25e+00\nxdut.xsc.n1 = 2.5e-01\nxdut.xcg.a_out = 1.8\nxdut.a = 5.0e-01\nv1#branch = 1e-3\n"
+    expect_equal [averaged::node_names $log xdut. {xsc xavg}] {xdut.gl xdut.xcg.a_out xdut.a}
+    expect_equal [averaged::node_names $log xdut. {xsc xcg}] {xdut.gl xdut.a}
+    expect_error "*no node*" {averaged::node_names "avdd = 1.8\n" xdut. {}}
 }

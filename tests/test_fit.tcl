@@ -76,10 +76,31 @@ check "settling: a run that never releases or ends early fails" {
 }
 
 check "averaged output: IOUT0 over the trim resistor, one line only" {
-    write_file [file join $workDir one_averaged.log] "iout0 = 5.010256e-01\niout1 = 5.0e-01\n"
+    write_file [file join $workDir one_averaged_up.log] "iout0 = 5.010256e-01\niout1 = 5.0e-01\n"
     expect_near [fit::averaged_output $workDir one] [expr {0.5010256 / 50e3}] 1e-15
-    write_file [file join $workDir two_averaged.log] "iout0 = 5.0e-01\niout0 = 5.0e-01\n"
+    write_file [file join $workDir two_averaged_up.log] "iout0 = 5.0e-01\niout0 = 5.0e-01\n"
     expect_error "*no single*" {fit::averaged_output $workDir two}
-    write_file [file join $workDir three_averaged.log] "iout0 = nan\n"
+    write_file [file join $workDir three_averaged_up.log] "iout0 = nan\n"
     expect_error "*no single*" {fit::averaged_output $workDir three}
+}
+
+check "every fitted parameter is printed in its unit" {
+    set parameters [fit::array_parameters [array_found]]
+    foreach {name value} {offset -0.4e-3 tau 1.3e-6 delay 0.65e-6 vref 0.5 f_clk 20e6
+            r_trim 50e3 ripple 8e-4 gain 0.975} {
+        dict set parameters $name $value
+    }
+    set printed [spice::figures [fit::report $parameters] {gain c_zero_ff c_bit0_ff c_bit1_ff
+        c_bit2_ff c_bit3_ff c_bit4_ff c_bit5_ff c_bit6_ff c_half_ff cb_pf offset_mv tau_us
+        delay_us ripple_pct filter_us}]
+    expect_near [dict get $printed gain] 0.975 1e-9
+    expect_near [dict get $printed c_zero_ff] 1414 1e-3
+    expect_near [dict get $printed c_bit6_ff] 646.4 1e-3
+    expect_near [dict get $printed c_half_ff] 5.05 1e-4
+    expect_near [dict get $printed cb_pf] 10 1e-6
+    expect_near [dict get $printed offset_mv] -0.4 1e-6
+    expect_near [dict get $printed tau_us] 1.3 1e-6
+    expect_near [dict get $printed delay_us] 0.65 1e-6
+    expect_near [dict get $printed ripple_pct] 0.08 1e-6
+    expect_near [dict get $printed filter_us] 0.65 1e-6
 }
