@@ -46,9 +46,10 @@ proc averaged::length {r20 r60 target} {
 # ----------------------------------------------------------------------------
 # Parts at a corner
 # ----------------------------------------------------------------------------
-# Cs of bank A seen from node A with its series switch closed, CB from its
-# line in the core, and the kit resistor at two lengths. includes brings in
-# the models and cells, cbLine is the core's CB element.
+# Cs of bank A seen from node A with its series switch closed, less node
+# A's own capacitance in the array (both banks grounded), which goes to CB
+# with the core's CB element, and the kit resistor at two lengths. includes
+# brings in the models and cells, cbLine is the core's CB element.
 proc averaged::parts_deck {includes cbLine code half} {
     set cb [join [lreplace [regexp -all -inline {\S+} $cbLine] 1 2 CBT 0]]
     set bits ""
@@ -73,16 +74,26 @@ VR1 R1 0 0
 XR2 R R2 0 sky130_fd_pr__res_high_po w=1 l=60
 VR2 R2 0 0
 .control
-ac lin 1 1e6 1e6
-let cs = abs(i(VA)) / (2 * pi * 1e6)
-let cb = abs(i(VCB)) / (2 * pi * 1e6)
-echo "cs_f = \$&cs"
-echo "cb_f = \$&cb"
 op
 let r20 = 1 / i(VR1)
 let r60 = 1 / i(VR2)
 echo "r20_ohm = \$&r20"
 echo "r60_ohm = \$&r60"
+let level = v(PHIA)
+set supply = "\$&level"
+ac lin 1 1e6 1e6
+let joined = abs(i(VA)) / (2 * pi * 1e6)
+let cb = abs(i(VCB)) / (2 * pi * 1e6)
+set joined = "\$&joined"
+set cb = "\$&cb"
+alter VPA dc = 0
+alter VGA dc = \$supply
+ac lin 1 1e6 1e6
+let node = abs(i(VA)) / (2 * pi * 1e6)
+let cs = \$joined - node
+let cb = \$cb + node
+echo "cs_f = \$&cs"
+echo "cb_f = \$&cb"
 .endc
 .end}]
 }

@@ -15,9 +15,8 @@ set core::clock 20e6
 # unless a fit has measured its own.
 set core::ratio 0.976
 
-# Length of a clocked run started with that ratio. In mismatch samples the
-# ratio moved by up to 0.5%, which the last two microseconds of a 5 us run
-# only just passed.
+# Length of a clocked run. In mismatch samples the ratio moved by up to
+# 0.5%, which the last two microseconds of a 5 us run only just passed.
 set core::length 6e-6
 
 # Fixture settings of a settled core: every output into 0.5 V, code 64 with

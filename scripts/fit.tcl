@@ -14,16 +14,20 @@ namespace eval fit {}
 set fit::vref   0.5
 set fit::rtrim  50e3
 
-# Clocked runs started with the fit's own ratio of clocked to averaged
-# output begin closer to their final, so they are shorter than the others
-set fit::length 5e-6
+# The run at the picked code starts with the fit's ratio of clocked to
+# averaged output, which was taken at code 64. At slow_cold the picked code
+# 30 read 0.2% off that ratio, and a 5 us run ended unsettled, so every run
+# of the fit is as long as the others.
+set fit::length $core::length
 
 # ----------------------------------------------------------------------------
 # Array and filter parts
 # ----------------------------------------------------------------------------
 # Each bank of the array seen from node A through its closed series switch,
 # at code 0 with the half unit out, then with each bit and the half unit
-# alone. CB and the comparator's filter parts are measured beside it. The
+# alone. Node A's own capacitance inside the array, with both banks
+# grounded, stays on node A at every handover, so it counts in CB and not
+# in Cs. CB and the comparator's filter parts are measured beside it. The
 # array stands alone here, so in a mismatch sample its MIM draws differ
 # from the core's. The gain, fitted on the core itself, takes up the
 # difference at code 64, and the steps per bit move by a fraction of a
@@ -34,7 +38,9 @@ proc fit::array_deck {includes cbLine vdd dvdd} {
     for {set bit 0} {$bit < 7} {incr bit} {
         lappend settings bit$bit [list VB$bit]
     }
-    set control ""
+    set control "alter VGPA dc = $vdd\nalter VGPB dc = $vdd\nac lin 1 1e6 1e6\n"
+    append control "let c_node = abs(imag(i(VA))) / (2 * pi * 1e6)\n"
+    append control "echo \"c_node_f = \$&c_node\"\n"
     foreach {bank on off} {a PA PB b PB PA} {
         append control "alter V$on dc = $vdd\nalter V$off dc = 0\n"
         append control "alter VG$on dc = 0\nalter VG$off dc = $vdd\n"
@@ -88,7 +94,8 @@ echo "r_filter_ohm = \$&r_filter"
 }
 
 # Capacitances of the array as the model takes them, the mean of the two
-# banks, from the figures of the array deck
+# banks, from the figures of the array deck. Node A's own capacitance in the
+# array moves from the banks to CB.
 proc fit::array_parameters {found} {
     set names {zero half bit0 bit1 bit2 bit3 bit4 bit5 bit6}
     foreach name $names {
@@ -100,8 +107,12 @@ proc fit::array_parameters {found} {
         }
         set $name [expr {0.5 * ([dict get $found c_a_$name] + [dict get $found c_b_$name])}]
     }
-    set parameters [dict create c_zero $zero c_half [expr {$half - $zero}] \
-        cb [dict get $found cb_f]]
+    set node [dict get $found c_node_f]
+    if {$node < 0 || $node >= $zero} {
+        error "node A reads [expr {$node * 1e15}] fF inside the array"
+    }
+    set parameters [dict create c_zero [expr {$zero - $node}] c_half [expr {$half - $zero}] \
+        cb [expr {[dict get $found cb_f] + $node}]]
     for {set bit 0} {$bit < 7} {incr bit} {
         set step [expr {[set bit$bit] - $zero}]
         if {$step <= 0} {
@@ -121,7 +132,7 @@ proc fit::array_parameters {found} {
 }
 
 proc fit::array {folder includes vdd dvdd} {
-    set wanted {cb_f c_filter_f r_filter_ohm}
+    set wanted {cb_f c_node_f c_filter_f r_filter_ohm}
     foreach bank {a b} {
         foreach name {zero half bit0 bit1 bit2 bit3 bit4 bit5 bit6} {
             lappend wanted c_${bank}_$name

@@ -9,7 +9,7 @@ file mkdir $workDir
 
 # Array figures with bank A at its nominal and bank B 2% larger
 proc array_found {} {
-    set found [dict create cb_f 10e-12 c_filter_f 5e-12 r_filter_ohm 130e3]
+    set found [dict create cb_f 10e-12 c_node_f 50e-15 c_filter_f 5e-12 r_filter_ohm 130e3]
     foreach {bank scale} {a 1.0 b 1.02} {
         dict set found c_${bank}_zero [expr {$scale * 1.4e-12}]
         dict set found c_${bank}_half [expr {$scale * (1.4e-12 + 5e-15)}]
@@ -22,12 +22,25 @@ proc array_found {} {
 
 check "array: bits, half unit and filter from the mean of the banks" {
     set parameters [fit::array_parameters [array_found]]
-    expect_near [dict get $parameters c_zero] 1.414e-12 1e-16
+    expect_near [dict get $parameters c_zero] 1.364e-12 1e-16
     expect_near [dict get $parameters c_bit6] [expr {1.01 * 640e-15}] 1e-18
     expect_near [dict get $parameters c_bit0] [expr {1.01 * 10e-15}] 1e-19
     expect_near [dict get $parameters c_half] [expr {1.01 * 5e-15}] 1e-19
     expect_near [dict get $parameters filter_tau] 0.65e-6 1e-12
+    expect_near [dict get $parameters cb] 10.05e-12 1e-18
+}
+
+check "array: node A's own capacitance moves from the banks to CB" {
+    set found [array_found]
+    dict set found c_node_f 0.0
+    set parameters [fit::array_parameters $found]
+    expect_near [dict get $parameters c_zero] 1.414e-12 1e-16
     expect_near [dict get $parameters cb] 10e-12 1e-18
+    expect_near [dict get $parameters c_bit3] [expr {1.01 * 80e-15}] 1e-19
+    dict set found c_node_f -1e-15
+    expect_error "*node A reads*" {fit::array_parameters $found}
+    dict set found c_node_f 2e-12
+    expect_error "*node A reads*" {fit::array_parameters $found}
 }
 
 check "array: a bit that takes capacitance away fails" {
@@ -94,10 +107,10 @@ check "every fitted parameter is printed in its unit" {
         c_bit2_ff c_bit3_ff c_bit4_ff c_bit5_ff c_bit6_ff c_half_ff cb_pf offset_mv tau_us
         delay_us ripple_pct filter_us}]
     expect_near [dict get $printed gain] 0.975 1e-9
-    expect_near [dict get $printed c_zero_ff] 1414 1e-3
+    expect_near [dict get $printed c_zero_ff] 1364 1e-3
     expect_near [dict get $printed c_bit6_ff] 646.4 1e-3
     expect_near [dict get $printed c_half_ff] 5.05 1e-4
-    expect_near [dict get $printed cb_pf] 10 1e-6
+    expect_near [dict get $printed cb_pf] 10.05 1e-6
     expect_near [dict get $printed offset_mv] -0.4 1e-6
     expect_near [dict get $printed tau_us] 1.3 1e-6
     expect_near [dict get $printed delay_us] 0.65 1e-6
