@@ -9,11 +9,11 @@ namespace eval core {}
 set core::clock 20e6
 
 # The settled clocked output reads about 0.8% above the output of the
-# averaged operating point (tt, code 64, IOUT0 into 50 kOhm), 0.5% at
-# slow_cold and 1.1% at fast_hot, and the loop takes about 1.3 us at tt to
-# remove each factor e of a start that far off. Clocked starts therefore
-# divide the averaged resistor by this ratio, unless a fit has measured its
-# own.
+# averaged operating point (tt, code 64, IOUT0 into 50 kOhm, 10.011 against
+# 9.932 uA), 0.5% at slow_cold and 1.1% at fast_hot, and the loop takes
+# about 1.3 us at tt to remove each factor e of a start that far off.
+# Clocked starts therefore divide the averaged resistor by this ratio,
+# unless a fit has measured its own.
 set core::ratio 1.008
 
 # Length of a clocked run. In mismatch samples the ratio moved by up to
