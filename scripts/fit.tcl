@@ -14,16 +14,20 @@ namespace eval fit {}
 set fit::vref   0.5
 set fit::rtrim  50e3
 
-# Clocked runs of the fit: length and averaging window
-set fit::length 6e-6
-set fit::window 1e-6
+# The run at the picked code starts with the fit's ratio of clocked to
+# averaged output, which was taken at code 64. At slow_cold the picked code
+# 30 read 0.2% off that ratio, and a 5 us run ended unsettled, so every run
+# of the fit is as long as the others.
+set fit::length $core::length
 
 # ----------------------------------------------------------------------------
 # Array and filter parts
 # ----------------------------------------------------------------------------
 # Each bank of the array seen from node A through its closed series switch,
 # at code 0 with the half unit out, then with each bit and the half unit
-# alone. CB and the comparator's filter parts are measured beside it. The
+# alone. Node A's own capacitance inside the array, with both banks
+# grounded, stays on node A at every handover, so it counts in CB and not
+# in Cs. CB and the comparator's filter parts are measured beside it. The
 # array stands alone here, so in a mismatch sample its MIM draws differ
 # from the core's. The gain, fitted on the core itself, takes up the
 # difference at code 64, and the steps per bit move by a fraction of a
@@ -34,7 +38,9 @@ proc fit::array_deck {includes cbLine vdd dvdd} {
     for {set bit 0} {$bit < 7} {incr bit} {
         lappend settings bit$bit [list VB$bit]
     }
-    set control ""
+    set control "alter VGPA dc = $vdd\nalter VGPB dc = $vdd\nac lin 1 1e6 1e6\n"
+    append control "let c_node = abs(imag(i(VA))) / (2 * pi * 1e6)\n"
+    append control "echo \"c_node_f = \$&c_node\"\n"
     foreach {bank on off} {a PA PB b PB PA} {
         append control "alter V$on dc = $vdd\nalter V$off dc = 0\n"
         append control "alter VG$on dc = 0\nalter VG$off dc = $vdd\n"
@@ -88,7 +94,8 @@ echo "r_filter_ohm = \$&r_filter"
 }
 
 # Capacitances of the array as the model takes them, the mean of the two
-# banks, from the figures of the array deck
+# banks, from the figures of the array deck. Node A's own capacitance in the
+# array moves from the banks to CB.
 proc fit::array_parameters {found} {
     set names {zero half bit0 bit1 bit2 bit3 bit4 bit5 bit6}
     foreach name $names {
@@ -100,8 +107,12 @@ proc fit::array_parameters {found} {
         }
         set $name [expr {0.5 * ([dict get $found c_a_$name] + [dict get $found c_b_$name])}]
     }
-    set parameters [dict create c_zero $zero c_half [expr {$half - $zero}] \
-        cb [dict get $found cb_f]]
+    set node [dict get $found c_node_f]
+    if {$node < 0 || $node >= $zero} {
+        error "node A reads [expr {$node * 1e15}] fF inside the array"
+    }
+    set parameters [dict create c_zero [expr {$zero - $node}] c_half [expr {$half - $zero}] \
+        cb [expr {[dict get $found cb_f] + $node}]]
     for {set bit 0} {$bit < 7} {incr bit} {
         set step [expr {[set bit$bit] - $zero}]
         if {$step <= 0} {
@@ -121,7 +132,7 @@ proc fit::array_parameters {found} {
 }
 
 proc fit::array {folder includes vdd dvdd} {
-    set wanted {cb_f c_filter_f r_filter_ohm}
+    set wanted {cb_f c_node_f c_filter_f r_filter_ohm}
     foreach bank {a b} {
         foreach name {zero half bit0 bit1 bit2 bit3 bit4 bit5 bit6} {
             lappend wanted c_${bank}_$name
@@ -289,9 +300,9 @@ proc fit::loop {folder includes} {
 set fit::trimFixture {vo0 0 rload0 50k}
 set fit::trimPin "CPIN0 IOUT0 0 2p"
 
-# Output 0 of the averaged operating point written by a settled start
+# Output 0 of the averaged operating point written by a clocked start
 proc fit::averaged_output {folder name} {
-    set text [spice::file_text [file join $folder ${name}_averaged.log]]
+    set text [spice::file_text [file join $folder ${name}_averaged_up.log]]
     if {[regexp -all -line {^iout0\s*=} $text] != 1 ||
         ![regexp -line {^iout0\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$} $text -> voltage] ||
         $voltage <= 0} {
@@ -301,15 +312,17 @@ proc fit::averaged_output {folder name} {
 }
 
 # The clocked core at a code with the half unit in, IOUT0 into the trim
-# resistor. Output 1 gives the 20 MHz ripple.
-proc fit::clocked {folder name header netlist code length {scale 1.0}} {
-    set window $fit::window
-    set from [expr {$length - $window}]
+# resistor. Output 1 gives the 20 MHz ripple over the last microsecond.
+proc fit::clocked {folder name header netlist code length {scale ""}} {
+    if {$scale eq ""} {
+        set scale $core::ratio
+    }
+    set from [expr {$length - 1e-6}]
     set more "meas tran swing1 pp i(VO1) from=$from to=$length
-let ripple = abs(swing1 / mean1)
+let ripple = abs(swing1 / late1)
 echo \"ripple = \$&ripple\""
     set found [core::settled_outputs $folder $name $header $netlist \
-        [dict merge $fit::trimFixture [list word $code half 1]] $length $window \
+        [dict merge $fit::trimFixture [list word $code half 1]] $length \
         $fit::trimPin $more ripple $scale]
     dict set found averaged_ua [expr {1e6 * [fit::averaged_output $folder $name]}]
     return $found
@@ -319,8 +332,9 @@ echo \"ripple = \$&ripple\""
 # Whole fit
 # ----------------------------------------------------------------------------
 # Model parameters at the header's corner, with the figures of the fit:
-# the clocked output at code 64 and its ratio to the averaged operating
-# point, which later settled starts take off.
+# the clocked output at code 64, and its ratio to the output of the
+# averaged operating point at the same code, by which later clocked starts
+# scale the averaged resistor.
 proc fit::corner {folder header netlist vdd dvdd} {
     set includes "$header\n.include $netlist"
     set parameters [fit::array $folder $includes $vdd $dvdd]
@@ -329,7 +343,7 @@ proc fit::corner {folder header netlist vdd dvdd} {
     dict set parameters tau $tau
     dict set parameters delay $delay
 
-    set clocked [fit::clocked $folder gain $header $netlist 64 $fit::length]
+    set clocked [fit::clocked $folder gain $header $netlist 64 $core::length]
     dict with clocked {}
     dict set parameters vref   $fit::vref
     dict set parameters f_clk  $core::clock
@@ -340,5 +354,31 @@ proc fit::corner {folder header netlist vdd dvdd} {
     dict set parameters gain $gain
     model::check $parameters
     return [dict create parameters $parameters iout64_ua $iout0_ua \
-        scale [expr {$iout0_ua / $averaged_ua}] wake $wake]
+        scale [expr {$core::ratio * $iout0_ua / $averaged_ua}] wake $wake]
+}
+
+# The fit at the header's corner, then the search on the model. Returns
+# the fit with the search's figures under search.
+proc fit::trim {folder header netlist vdd dvdd} {
+    set fit [fit::corner $folder $header $netlist $vdd $dvdd]
+    dict set fit search [model::search [file join $folder model] [dict get $fit parameters]]
+    return $fit
+}
+
+# Fitted model parameters as printed figures, in the units of their names
+proc fit::report {parameters} {
+    set lines {}
+    lappend lines [format "gain = %.6g" [dict get $parameters gain]]
+    lappend lines [format "c_zero_ff = %.6g" [expr {1e15 * [dict get $parameters c_zero]}]]
+    for {set bit 0} {$bit < 7} {incr bit} {
+        lappend lines [format "c_bit${bit}_ff = %.6g" [expr {1e15 * [dict get $parameters c_bit$bit]}]]
+    }
+    lappend lines [format "c_half_ff = %.6g" [expr {1e15 * [dict get $parameters c_half]}]]
+    lappend lines [format "cb_pf = %.6g" [expr {1e12 * [dict get $parameters cb]}]]
+    lappend lines [format "offset_mv = %.5g" [expr {1e3 * [dict get $parameters offset]}]]
+    lappend lines [format "tau_us = %.5g" [expr {1e6 * [dict get $parameters tau]}]]
+    lappend lines [format "delay_us = %.5g" [expr {1e6 * [dict get $parameters delay]}]]
+    lappend lines [format "ripple_pct = %.5g" [expr {100.0 * [dict get $parameters ripple]}]]
+    lappend lines [format "filter_us = %.5g" [expr {1e6 * [dict get $parameters filter_tau]}]]
+    return [join $lines "\n"]
 }
