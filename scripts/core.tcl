@@ -8,13 +8,13 @@ namespace eval core {}
 
 set core::clock 20e6
 
-# The settled clocked output reads about 0.8% above the output of the
-# averaged operating point (tt, code 64, IOUT0 into 50 kOhm, 10.011 against
-# 9.932 uA), 0.5% at slow_cold and 1.1% at fast_hot, and the loop takes
-# about 1.3 us at tt to remove each factor e of a start that far off.
-# Clocked starts therefore divide the averaged resistor by this ratio,
-# unless a fit has measured its own.
-set core::ratio 1.008
+# The settled clocked output of the linear array reads about 2.9% above
+# the output of the averaged operating point (tt, code 64, IOUT0 into
+# 50 kOhm, 10.245 uA clocked against 10.032 uA from a start already divided
+# by 1.008), and the loop takes about 1.3 us at tt to remove each factor e
+# of a start that far off. Clocked starts therefore divide the averaged
+# resistor by this ratio, unless a fit has measured its own.
+set core::ratio 1.029
 
 # Length of a clocked run. In mismatch samples the ratio moved by up to
 # 0.5%, which the last two microseconds of a 5 us run only just passed.

@@ -218,7 +218,10 @@ proc loop::settled_start {folder name includes coreFile parameters fixture lengt
     }
     loop::check_phases $text
 
-    set low [averaged::low_point [averaged::node_value $text xdut.a] \
+    # Node A comes from the averaged point itself. In the short run the
+    # joined bank, still at its power-down level, shares CB's charge, which
+    # left node A near 0.31 V at tt on the linear array.
+    set low [averaged::low_point [averaged::node_value $up xdut.a] \
         [dict get $parts cb] [dict get $parts cs]]
     return [averaged::initial_conditions $text xdut. {xsc xavg} [dict create xdut.a $low]]
 }
