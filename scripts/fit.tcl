@@ -149,18 +149,20 @@ proc fit::array {folder includes vdd dvdd} {
 # trim resistor with its 2 pF of pin, and the comparator strobed once a
 # trial. The mirror's small leakage into IOUT0 shifts the pin from the
 # source, so the offset is taken between the pins, IOUT0 against VREF,
-# just before the strobe. A bisection over the source, 10 trials over
-# +/-10 mV, brackets the trip point within 10 uV. The StrongARM misreads
+# just before the strobe. A bisection over the source, 8 trials over
+# +/-2.5 mV (more than five sigma of the pair), brackets the trip point
+# within 10 uV. Each trial's operating point costs more than its 260 ns of
+# transient, so the bracket is kept narrow rather than the trials short. The StrongARM misreads
 # small inputs at a 1 ns step, so breakpoints every 0.1 ns cover its
 # decision and the run steps freely elsewhere.
 proc fit::offset_control {} {
     return {save v(COMP) v(IOUT0) v(VREF) v(DVDD)
-let low = 0.49
-let high = 0.51
+let low = 0.4975
+let high = 0.5025
 let low_diff = 0
 let high_diff = 0
 let trial = 0
-while trial < 10
+while trial < 8
   let middle = (low + high) / 2
   alter VO0 dc = $&middle
   tran 1n 260n
@@ -180,10 +182,10 @@ while trial < 10
 end
 let offset_v = (low_diff + high_diff) / 2
 let edge = 0
-if low < 0.4901
+if low < 0.49751
   let edge = 1
 end
-if high > 0.5099
+if high > 0.50249
   let edge = 1
 end
 echo "offset_v = $&offset_v"
@@ -202,7 +204,7 @@ proc fit::offset {folder includes} {
         "VPD PDNS 0 {dvdd}\n$strobe\nCPIN0 IOUT0 0 2p" [fit::offset_control]]
     set found [spice::run $folder offset $deck {offset_v edge}]
     if {[dict get $found edge] != 0} {
-        error "comparator never switched inside +/-10 mV"
+        error "comparator never switched inside +/-2.5 mV"
     }
     return [dict get $found offset_v]
 }
