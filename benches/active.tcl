@@ -10,10 +10,10 @@ foreach script {spice averaged core} {
 
 spice::require active.tcl {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR}
 
-# Supply currents over the last microsecond, outputs loaded at 0.5 V
-set from [expr {$core::length - 1e-6}]
-set supplies "meas tran avdd_mean avg i(VAVDD) from=$from to=$core::length
-meas tran dvdd_mean avg i(VDVDD) from=$from to=$core::length
+# Supply currents over the last microsecond before the checkpoint that
+# ended the run, outputs loaded at 0.5 V
+set supplies "meas tran avdd_mean avg i(VAVDD) from=\$&tail_from to=\$&tail_to
+meas tran dvdd_mean avg i(VDVDD) from=\$&tail_from to=\$&tail_to
 let iavdd_ua = -1e6 * avdd_mean
 let idvdd_ua = -1e6 * dvdd_mean
 echo \"iavdd_ua = \$&iavdd_ua\"

@@ -16,8 +16,9 @@ set core::clock 20e6
 # unless a fit has measured its own.
 set core::ratio 1.008
 
-# Length of a clocked run. In mismatch samples the ratio moved by up to
-# 0.5%, which the last two microseconds of a 5 us run only just passed.
+# Longest clocked run, its last checkpoint. In mismatch samples the ratio
+# moved by up to 0.5%, which the last two microseconds of a 5 us run only
+# just passed.
 set core::length 6e-6
 
 # Fixture settings of a settled core: every output into 0.5 V, code 64 with
@@ -139,30 +140,14 @@ proc core::draw {text} {
 # ----------------------------------------------------------------------------
 # Settling check
 # ----------------------------------------------------------------------------
-# A clocked figure is the mean of the run's last microsecond, taken only
-# when it agrees with the mean of the microsecond before within 0.02%.
+# A clocked figure is the mean of the last microsecond before a checkpoint,
+# taken only when it agrees with the mean of the microsecond before within
+# 0.02%.
 set core::tolerance 2e-4
 
-# Means of output out over the last two whole microseconds of a run that
-# ends at length, as early and late, in uA
-proc core::tail_control {out length} {
-    if {![string is double -strict $length] || $length < 2e-6} {
-        error "clocked run of '$length' s is shorter than two microseconds"
-    }
-    set middle [expr {$length - 1e-6}]
-    set first [expr {$length - 2e-6}]
-    return [join [list \
-        "meas tran early$out avg i(VO$out) from=$first to=$middle" \
-        "meas tran late$out avg i(VO$out) from=$middle to=$length" \
-        "let early${out}_ua = 1e6 * early$out" \
-        "let late${out}_ua = 1e6 * late$out" \
-        "echo \"early${out}_ua = \$&early${out}_ua\"" \
-        "echo \"late${out}_ua = \$&late${out}_ua\""] "\n"]
-}
-
-# The late mean where the two agree within the tolerance. Otherwise the run
-# is printed as unsettled on stderr and the figure is refused.
-proc core::settled {run output early late} {
+# Whether the two means agree within the tolerance. A missing, garbled or
+# zero mean fails.
+proc core::agrees {run output early late} {
     foreach {name value} [list early $early late $late] {
         if {![string is double -strict $value] || [string match -nocase *n* $value]} {
             error "$run, $output: $name mean reads '$value'"
@@ -171,12 +156,181 @@ proc core::settled {run output early late} {
     if {$late == 0} {
         error "$run, $output: last microsecond averages zero"
     }
-    if {abs($late - $early) > $core::tolerance * abs($late)} {
+    return [expr {abs($late - $early) <= $core::tolerance * abs($late)}]
+}
+
+# The late mean where the two agree within the tolerance. Otherwise the run
+# is printed as unsettled on stderr and the figure is refused.
+proc core::settled {run output early late} {
+    if {![core::agrees $run $output $early $late]} {
         puts stderr [format "unsettled: run %s, %s, means %.6g and %.6g over the last two microseconds (%+.4f%%)" \
             $run $output $early $late [expr {100.0 * ($late - $early) / $late}]]
         error "run $run is unsettled at $output"
     }
     return $late
+}
+
+# ----------------------------------------------------------------------------
+# Checkpoints
+# ----------------------------------------------------------------------------
+# A clocked run checks its outputs at 4 us and at each whole microsecond
+# after it, the last check at length, and ends at the first checkpoint
+# where all four are settled. A run shorter than 4 us has one checkpoint.
+set core::first_checkpoint 4e-6
+
+# Checkpoint times of a run of length seconds
+proc core::checkpoints {length} {
+    if {![string is double -strict $length] || $length < 2e-6} {
+        error "clocked run of '$length' s is shorter than two microseconds"
+    }
+    set times {}
+    for {set micro [expr {round($core::first_checkpoint * 1e6)}]} \
+            {$micro * 1e-6 < $length - 1e-12} {incr micro} {
+        lappend times [expr {$micro * 1e-6}]
+    }
+    lappend times [expr {double($length)}]
+    return $times
+}
+
+# Measures of checkpoint index at time seconds: the means of the two
+# microseconds before it for every output, printed in uA, and the deck's
+# own verdict in tail_settled. meas keeps seven digits, and the means are
+# printed to ten so that the deck and core::agrees judge the same numbers.
+# Each checkpoint measures into new vectors, because a failed meas keeps an
+# old vector's value.
+proc core::checkpoint_control {index time} {
+    set first [format %.6g [expr {$time - 2e-6}]]
+    set middle [format %.6g [expr {$time - 1e-6}]]
+    set end [format %.6g $time]
+    set tag checkpoint$index
+    set lines [list \
+        "let ${tag}_time_us = 1e6 * time\[length(time) - 1\]" \
+        "print ${tag}_time_us" \
+        "let tail_settled = 1"]
+    for {set out 0} {$out < 4} {incr out} {
+        set early ${tag}_early$out
+        set late ${tag}_late$out
+        lappend lines \
+            "meas tran $early avg i(VO$out) from=$first to=$middle" \
+            "meas tran $late avg i(VO$out) from=$middle to=$end" \
+            "let ${early}_ua = 1e6 * $early" \
+            "let ${late}_ua = 1e6 * $late" \
+            "print ${early}_ua" \
+            "print ${late}_ua" \
+            "let tail_settled = tail_settled and (abs($late - $early) le $core::tolerance * abs($late))" \
+            "let early$out = $early" \
+            "let late$out = $late"
+    }
+    lappend lines \
+        "let tail_end_us = [format %.6g [expr {$time * 1e6}]]" \
+        "let tail_from = $middle" \
+        "let tail_to = $end"
+    return [join $lines "\n"]
+}
+
+# Source whose node reads the elapsed time in us, for the stops
+set core::elapsed "VELAPSED ELAPSED 0 pwl(0 0 1m 1k)"
+
+# The transient of a clocked run with its checkpoints, for a deck that
+# holds core::elapsed. It stops just after each checkpoint but the last
+# and resumes only while some output is unsettled. A stop on time sets a
+# breakpoint, and the step cut after it moved the 5 to 6 us mean of the
+# tt main run by 0.037%, so the stops watch v(ELAPSED), which adds no
+# time point. The resumes alone still moved that mean by 0.012%. Every
+# stop is deleted before the next is set, since a stop condition that
+# holds would halt the run again at once. ngspice reads '>' as a
+# redirection, so the conditions use gt and eq. After the run, early0 to
+# late3 hold the means in A before the checkpoint that ended it, and
+# tail_from and tail_to its last microsecond, for a caller's measures.
+proc core::tail_control {length} {
+    set times [core::checkpoints $length]
+    set count [llength $times]
+    set lines [list "save v(ELAPSED)" "set numdgt=10"]
+    if {$count > 1} {
+        lappend lines "stop when v(ELAPSED) gt [format %.6g [expr {[lindex $times 0] * 1e6}]]"
+    }
+    lappend lines "tran 0.25n [format %.6g $length] 0 0.25n"
+    set closing {}
+    for {set index 1} {$index <= $count} {incr index} {
+        set indent [string repeat "  " [expr {$index - 1}]]
+        foreach line [split [core::checkpoint_control $index [lindex $times $index-1]] "\n"] {
+            lappend lines $indent$line
+        }
+        if {$index < $count} {
+            lappend lines "${indent}if tail_settled eq 0" "$indent  delete all"
+            if {$index + 1 < $count} {
+                lappend lines "$indent  stop when v(ELAPSED) gt [format %.6g [expr {[lindex $times $index] * 1e6}]]"
+            }
+            lappend lines "$indent  resume"
+            set closing [linsert $closing 0 "${indent}end"]
+        }
+    }
+    lappend lines {*}$closing "echo \"tail_end_us = \$&tail_end_us\""
+    return [join $lines "\n"]
+}
+
+# Means of the checkpoint that ended a run, read from its log text, as a
+# dict of end_us, early and late (lists over outputs 0 to 3, in uA). Every
+# checkpoint up to the end must have printed its time and means, every
+# earlier one must be unsettled by core::agrees, and no later one may have
+# printed anything.
+proc core::tail_figures {run text length} {
+    set times [core::checkpoints $length]
+    set ended [dict get [spice::figures $text {tail_end_us}] tail_end_us]
+    set last -1
+    foreach time $times {
+        if {abs($time * 1e6 - $ended) < 1e-6} {
+            set last [lsearch -exact $times $time]
+        }
+    }
+    if {$last < 0} {
+        error "run $run ended at '$ended' us, which is no checkpoint of a [expr {$length * 1e6}] us run"
+    }
+
+    for {set index 1} {$index <= [llength $times]} {incr index} {
+        set tag checkpoint$index
+        set names [list ${tag}_time_us]
+        for {set out 0} {$out < 4} {incr out} {
+            lappend names ${tag}_early${out}_ua ${tag}_late${out}_ua
+        }
+        if {$index > $last + 1} {
+            if {[regexp -line "^\\s*${tag}_" $text]} {
+                error "run $run ended at $ended us but measured checkpoint $index"
+            }
+            continue
+        }
+
+        set found [spice::figures $text $names]
+        set time_us [expr {[lindex $times $index-1] * 1e6}]
+        if {[dict get $found ${tag}_time_us] < $time_us - 1e-6} {
+            error "run $run reached [dict get $found ${tag}_time_us] us at the $time_us us checkpoint"
+        }
+        set early [lmap out {0 1 2 3} {dict get $found ${tag}_early${out}_ua}]
+        set late [lmap out {0 1 2 3} {dict get $found ${tag}_late${out}_ua}]
+        set settled 1
+        foreach out {0 1 2 3} before $early after $late {
+            if {![core::agrees $run "output $out" $before $after]} {
+                set settled 0
+            }
+        }
+        if {$index <= $last && $settled} {
+            error "run $run was settled at the $time_us us checkpoint but ran on to $ended us"
+        }
+    }
+    return [dict create end_us $ended early $early late $late]
+}
+
+# The settled outputs of a run from its log text, as a dict of end_us and
+# outputs (iout0_ua to iout3_ua). A run unsettled at its last checkpoint
+# is refused by core::settled.
+proc core::tail_outputs {run text length} {
+    set tail [core::tail_figures $run $text $length]
+    puts stderr "run $run ended at the [dict get $tail end_us] us checkpoint"
+    set outputs [dict create]
+    foreach out {0 1 2 3} early [dict get $tail early] late [dict get $tail late] {
+        dict set outputs iout${out}_ua [core::settled $run "output $out" $early $late]
+    }
+    return [dict create end_us [dict get $tail end_us] outputs $outputs]
 }
 
 # ----------------------------------------------------------------------------
@@ -188,30 +342,25 @@ proc core::settled {run output early late} {
 # the core that is held to 1% steps at 0.25 ns. KLU solves the same matrix
 # about 11% faster than the default sparse solver.
 #
-# A clocked run of the core from its clocked start, for length seconds.
-# Returns iout0_ua to iout3_ua, each the settled mean of the last
-# microsecond, and any figures that more adds to the control block.
+# A clocked run of the core from its clocked start, for at most length
+# seconds. Returns iout0_ua to iout3_ua, each the settled mean of the last
+# microsecond before the checkpoint that ended the run, and any figures
+# that more adds to the control block. A caller measures over that
+# microsecond with from=$&tail_from to=$&tail_to.
 proc core::settled_outputs {folder name header netlist settings length {extra ""} {more ""} {wanted {}} {scale ""}} {
     set start [core::settled_start $folder $name $header $netlist $settings $scale]
-    set control "save i(VO0) i(VO1) i(VO2) i(VO3) i(VAVDD) i(VDVDD)\noption klu\ntran 0.25n $length 0 0.25n"
-    set names {}
-    for {set out 0} {$out < 4} {incr out} {
-        append control "\n[core::tail_control $out $length]"
-        lappend names early${out}_ua late${out}_ua
-    }
+    set control "save i(VO0) i(VO1) i(VO2) i(VO3) i(VAVDD) i(VDVDD)\noption klu"
+    append control "\n[core::tail_control $length]"
     append control "\n[core::probe_control]\n$more"
     set deck [core::deck "clocked core" "$header\n.include $netlist" $settings \
-        "VPD PDNS 0 {dvdd}\nVST STBS 0 0\n$extra\n[dict get $start initial]" $control]
-    set found [spice::run $folder $name $deck [concat $names draw_v $wanted]]
+        "VPD PDNS 0 {dvdd}\nVST STBS 0 0\n$core::elapsed\n$extra\n[dict get $start initial]" $control]
+    set found [spice::run $folder $name $deck [concat tail_end_us draw_v $wanted]]
 
     if {[dict get $found draw_v] != [dict get $start draw]} {
         error "run $name: the probed device draws [dict get $start draw] V averaged and [dict get $found draw_v] V clocked"
     }
-    set figures [dict create]
-    for {set out 0} {$out < 4} {incr out} {
-        dict set figures iout${out}_ua [core::settled $name "output $out" \
-            [dict get $found early${out}_ua] [dict get $found late${out}_ua]]
-    }
+    set tail [core::tail_outputs $name [spice::file_text [file join $folder $name.log]] $length]
+    set figures [dict get $tail outputs]
     foreach figure $wanted {
         dict set figures $figure [dict get $found $figure]
     }

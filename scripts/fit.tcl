@@ -312,13 +312,13 @@ proc fit::averaged_output {folder name} {
 }
 
 # The clocked core at a code with the half unit in, IOUT0 into the trim
-# resistor. Output 1 gives the 20 MHz ripple over the last microsecond.
+# resistor. Output 1 gives the 20 MHz ripple over the last microsecond
+# before the checkpoint that ended the run.
 proc fit::clocked {folder name header netlist code length {scale ""}} {
     if {$scale eq ""} {
         set scale $core::ratio
     }
-    set from [expr {$length - 1e-6}]
-    set more "meas tran swing1 pp i(VO1) from=$from to=$length
+    set more "meas tran swing1 pp i(VO1) from=\$&tail_from to=\$&tail_to
 let ripple = abs(swing1 / late1)
 echo \"ripple = \$&ripple\""
     set found [core::settled_outputs $folder $name $header $netlist \

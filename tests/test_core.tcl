@@ -52,12 +52,199 @@ check "a missing or garbled mean fails" {
     expect_error "*averages zero*" {core::settled run out 0.0 0.0}
 }
 
-check "the two windows are the last two whole microseconds" {
-    set lines [split [core::tail_control 2 4e-6] "\n"]
-    expect_equal [lindex $lines 0] "meas tran early2 avg i(VO2) from=2e-6 to=3e-6"
-    expect_equal [lindex $lines 1] "meas tran late2 avg i(VO2) from=3e-6 to=4e-6"
-    expect_error "*shorter than two*" {core::tail_control 0 1.5e-6}
-    expect_error "*shorter than two*" {core::tail_control 0 x}
+check "checkpoints at 4 us and each microsecond after, up to the length" {
+    set times [core::checkpoints 6e-6]
+    expect_equal [llength $times] 3
+    foreach time $times expected {4e-6 5e-6 6e-6} {
+        expect_near $time $expected 1e-15
+    }
+    expect_equal [llength [core::checkpoints 4e-6]] 1
+    expect_near [core::checkpoints 4e-6] 4e-6 1e-15
+    expect_near [core::checkpoints 3e-6] 3e-6 1e-15
+    expect_equal [llength [core::checkpoints 4.5e-6]] 2
+    expect_error "*shorter than two*" {core::checkpoints 1.5e-6}
+    expect_error "*shorter than two*" {core::checkpoints x}
+}
+
+check "each checkpoint measures the two microseconds before it" {
+    set lines [split [core::tail_control 6e-6] "\n"]
+    expect_equal [lsearch -all -inline -regexp $lines {^\s*(stop|tran|resume|delete)}] \
+        [list "stop when v(ELAPSED) gt 4" "tran 0.25n 6e-06 0 0.25n" "  delete all" \
+            "  stop when v(ELAPSED) gt 5" "  resume" "    delete all" "    resume"]
+    foreach {name line} {
+        checkpoint1_early2 "meas tran checkpoint1_early2 avg i(VO2) from=2e-06 to=3e-06"
+        checkpoint1_late2  "meas tran checkpoint1_late2 avg i(VO2) from=3e-06 to=4e-06"
+        checkpoint2_early0 "  meas tran checkpoint2_early0 avg i(VO0) from=3e-06 to=4e-06"
+        checkpoint3_late3  "    meas tran checkpoint3_late3 avg i(VO3) from=5e-06 to=6e-06"
+    } {
+        expect_equal [lsearch -all -inline -regexp $lines "meas tran $name "] [list $line]
+    }
+    expect_equal [lsearch -all -inline -regexp $lines {tail_(from|to) =}] \
+        [list "let tail_from = 3e-06" "let tail_to = 4e-06" "  let tail_from = 4e-06" \
+            "  let tail_to = 5e-06" "    let tail_from = 5e-06" "    let tail_to = 6e-06"]
+
+    set lines [split [core::tail_control 3e-6] "\n"]
+    expect_equal [lsearch -all -inline -regexp $lines {^\s*(stop|tran|resume|delete|if)}] \
+        [list "tran 0.25n 3e-06 0 0.25n"]
+    expect_equal [lsearch -all -inline -regexp $lines {meas tran checkpoint1_late0 }] \
+        [list "meas tran checkpoint1_late0 avg i(VO0) from=2e-06 to=3e-06"]
+}
+
+# Log text of a clocked run: for each checkpoint reached, its time in us
+# and the early and late means of outputs 0 to 3, then the end
+proc tail_log {end checkpoints} {
+    set text "Circuit: clocked core\n"
+    set index 0
+    foreach {time early late} $checkpoints {
+        incr index
+        append text "checkpoint${index}_time_us = $time\n"
+        foreach out {0 1 2 3} before $early after $late {
+            append text "checkpoint${index}_early${out}_ua = $before\n"
+            append text "checkpoint${index}_late${out}_ua = $after\n"
+        }
+    }
+    return "${text}draw_v = 0.001\ntail_end_us = $end\n"
+}
+
+# Means of outputs 0 to 3. Against settled, near agrees within 0.02% and
+# low and high differ at output 3 by 0.1%, below and above.
+set settled {10.0 10.1 9.9 10.2}
+set near    {10.001 10.101 9.899 10.2015}
+set low     {10.0 10.1 9.9 10.19}
+set high    {10.0 10.1 9.9 10.21}
+
+check "a run settled at the first checkpoint gives its last microsecond" {
+    set text [tail_log 4 [list 4.00002 $near $settled]]
+    set tail [core::tail_outputs first $text 6e-6]
+    expect_equal [dict get $tail end_us] 4
+    foreach out {0 1 2 3} value $settled {
+        expect_near [dict get $tail outputs iout${out}_ua] $value 1e-12
+    }
+}
+
+check "a run that settles at the second checkpoint gives the second's figures" {
+    foreach early [list $low $high] {
+        set text [tail_log 5 [list 4.00002 $early $settled 5.00002 $settled $near]]
+        set tail [core::tail_outputs second $text 6e-6]
+        expect_equal [dict get $tail end_us] 5
+        foreach out {0 1 2 3} value $near {
+            expect_near [dict get $tail outputs iout${out}_ua] $value 1e-12
+        }
+    }
+}
+
+check "a run settled at the last checkpoint only gives the last's figures" {
+    set text [tail_log 6 [list 4.00002 $low $settled 5.00002 $settled $high 6 $high $high]]
+    set tail [core::tail_outputs last $text 6e-6]
+    expect_equal [dict get $tail end_us] 6
+    expect_near [dict get $tail outputs iout3_ua] 10.21 1e-12
+}
+
+check "a run never settled is refused, rising and falling" {
+    foreach early [list $low $high] {
+        set text [tail_log 6 [list 4 $early $settled 5 $early $settled 6 $early $settled]]
+        expect_error "*never is unsettled at output 3*" {core::tail_outputs never $text 6e-6}
+        expect_error "*never is unsettled at output 3*" {core::tail_outputs never \
+            [tail_log 6 [list 4 $settled $early 5 $settled $early 6 $settled $early]] 6e-6}
+    }
+}
+
+check "a run the deck ended unsettled before the last checkpoint is refused" {
+    set text [tail_log 4 [list 4.00002 $low $settled]]
+    expect_error "*short is unsettled at output 3*" {core::tail_outputs short $text 6e-6}
+}
+
+check "a run that ran on past a settled checkpoint fails" {
+    set text [tail_log 5 [list 4.00002 $near $settled 5.00002 $settled $settled]]
+    expect_error "*settled at the 4.0 us checkpoint but ran on*" {core::tail_outputs long $text 6e-6}
+    set text [tail_log 6 [list 4 $high $settled 5 $settled $near 6 $settled $settled]]
+    expect_error "*settled at the 5.0 us checkpoint but ran on*" {core::tail_outputs long $text 6e-6}
+}
+
+check "a missing or garbled checkpoint figure fails" {
+    set good [tail_log 5 [list 4.00002 $settled $high 5.00002 $settled $settled]]
+    core::tail_outputs run $good 6e-6
+    foreach {from to pattern} {
+        "checkpoint2_late2_ua = 9.9\n"   ""                                "*checkpoint2_late2_ua missing*"
+        "checkpoint1_early1_ua = 10.1\n" ""                                "*checkpoint1_early1_ua missing*"
+        "checkpoint2_late2_ua = 9.9\n"   "checkpoint2_late2_ua = nan\n"    "*output 2: late mean reads 'nan'*"
+        "checkpoint1_late0_ua = 10.0\n"  "checkpoint1_late0_ua = 1.0.0\n"  "*checkpoint1_late0_ua reads '1.0.0'*"
+        "checkpoint2_time_us = 5.00002\n" ""                               "*checkpoint2_time_us missing*"
+        "checkpoint2_time_us = 5.00002\n" "checkpoint2_time_us = 4.7\n"    "*reached 4.7 us at the 5.0 us checkpoint*"
+        "tail_end_us = 5\n"              ""                                "*tail_end_us missing*"
+        "tail_end_us = 5\n"              "tail_end_us = 4.5\n"             "*ended at '4.5' us*"
+        "tail_end_us = 5\n"              "tail_end_us = 4\n"               "*ended at 4 us but measured checkpoint 2*"
+        "checkpoint2_late1_ua = 10.1\n"  "checkpoint2_late1_ua = 0\n"      "*output 1: last microsecond averages zero*"
+    } {
+        set text [string map [list $from $to] $good]
+        if {$text eq $good} {
+            error "'[string trim $from]' is not in the test log"
+        }
+        expect_error $pattern {core::tail_outputs run $text 6e-6}
+    }
+}
+
+# Outputs 0 to 3 rising to 10 uA with their own time constants, run
+# through the checkpoints of a 6 us run, or through one plain transient.
+# Output 1 carries pulses of 0.01, 0.02 and 1 uA from 3.5, 4.5 and 5.5 us
+# for 0.1 us, so the ripple that a caller measures over the run's last
+# microsecond tells which microsecond that was. Returns the figures and
+# the count of time points.
+proc toy_run {name taus {plain 0}} {
+    set deck "* outputs with known settling\n$core::elapsed\n"
+    foreach out {0 1 2 3} tau $taus {
+        append deck "B$out 0 N$out I = 10u * (1 - 0.05 * exp(-time / $tau))"
+        if {$out == 1} {
+            foreach start {3.5 4.5 5.5} height {0.01u 0.02u 1u} {
+                append deck " + $height * (time > ${start}u) * (time < [expr {$start + 0.1}]u)"
+            }
+        }
+        append deck "\nVO$out N$out 0 0\n"
+    }
+    append deck ".control\nsave i(VO0) i(VO1) i(VO2) i(VO3)\n"
+    if {$plain} {
+        append deck "tran 0.25n 6e-6 0 0.25n\n"
+        set wanted {points}
+    } else {
+        append deck "[core::tail_control 6e-6]\n"
+        append deck "meas tran swing1 pp i(VO1) from=\$&tail_from to=\$&tail_to\n"
+        append deck "let ripple = abs(swing1 / late1)\necho \"ripple = \$&ripple\"\n"
+        set wanted {points ripple}
+    }
+    append deck "let points = length(time)\necho \"points = \$&points\"\n.endc\n.end\n"
+    set folder [file join [pwd] build tests core]
+    file mkdir $folder
+    set found [spice::run $folder $name $deck $wanted]
+    if {$plain} {
+        return $found
+    }
+    set tail [core::tail_outputs $name [spice::file_text [file join $folder $name.log]] 6e-6]
+    return [dict merge $found $tail]
+}
+
+check "ngspice ends a run at the first checkpoint where every output settles" {
+    # tau 0.3 us settles the last two means by 4 us and 0.45 us by 5 us,
+    # and 2 us never. The 1 uA pulse unsettles output 1 at 6 us.
+    set first [toy_run first {0.3u 0.3u 0.3u 0.3u}]
+    expect_equal [dict get $first end_us] 4
+    expect_near [dict get $first outputs iout0_ua] 10.0 1e-3
+    expect_near [dict get $first ripple] 0.001 1e-4
+
+    set second [toy_run second {0.3u 0.3u 0.45u 0.3u}]
+    expect_equal [dict get $second end_us] 5
+    expect_near [dict get $second outputs iout2_ua] 10.0 1e-3
+    expect_near [dict get $second ripple] 0.002 1e-4
+
+    expect_error "*never is unsettled at output 1*" {toy_run never {0.3u 0.3u 0.3u 2u}}
+    set folder [file join [pwd] build tests core]
+    set found [spice::figures [spice::file_text [file join $folder never.log]] \
+        {tail_end_us ripple points}]
+    expect_equal [dict get $found tail_end_us] 6
+    expect_near [dict get $found ripple] 0.1 2e-3
+
+    # stops and resumes add no time point to a plain run
+    set plain [toy_run plain {0.3u 0.3u 0.3u 2u} 1]
+    expect_equal [dict get $found points] [dict get $plain points]
 }
 
 check "one series phase high at the operating point" {
