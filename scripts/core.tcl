@@ -234,14 +234,15 @@ set core::elapsed "VELAPSED ELAPSED 0 pwl(0 0 1m 1k)"
 # The transient of a clocked run with its checkpoints, for a deck that
 # holds core::elapsed. It stops just after each checkpoint but the last
 # and resumes only while some output is unsettled. A stop on time sets a
-# breakpoint, and the step cut after it moved the 5 to 6 us mean of the
-# tt main run by 0.037%, so the stops watch v(ELAPSED), which adds no
-# time point. The resumes alone still moved that mean by 0.012%. Every
-# stop is deleted before the next is set, since a stop condition that
-# holds would halt the run again at once. ngspice reads '>' as a
-# redirection, so the conditions use gt and eq. After the run, early0 to
-# late3 hold the means in A before the checkpoint that ended it, and
-# tail_from and tail_to its last microsecond, for a caller's measures.
+# breakpoint whose step cut moved the 5 to 6 us mean of the tt main run
+# by 0.037%, so the stops watch v(ELAPSED), which adds no time point.
+# ngspice applies the .ic lines of the clocked start again at each
+# resume, which still moved that mean by 0.012%. Each stop is deleted
+# before the next is set, since a stop condition that still holds would
+# halt the run again at once. ngspice reads '>' as a redirection, so the
+# conditions use gt and eq. After the run, early0 to late3 hold the means
+# in A before the checkpoint that ended it, and tail_from and tail_to its
+# last microsecond, for a caller's measures.
 proc core::tail_control {length} {
     set times [core::checkpoints $length]
     set count [llength $times]

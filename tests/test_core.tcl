@@ -1,5 +1,5 @@
 # ============================================================================
-# test_core.tcl    Settling check of clocked runs, phase check
+# test_core.tcl    Settling checks and checkpoints of clocked runs, phase check
 # ============================================================================
 
 foreach script {spice averaged core} {
