@@ -16,10 +16,11 @@ set core::clock 20e6
 # resistor by this ratio, unless a fit has measured its own.
 set core::ratio 1.029
 
-# Longest clocked run, its last checkpoint. In mismatch samples the ratio
-# moved by up to 0.5%, which the last two microseconds of a 5 us run only
-# just passed.
-set core::length 6e-6
+# Longest clocked run, its last checkpoint. The ratio moves by about 0.5%
+# between corners, codes and mismatch samples, and a gain run at slow_cold
+# that started that far off still read 0.056% between its last two
+# microseconds at 6 us.
+set core::length 8e-6
 
 # Fixture settings of a settled core: every output into 0.5 V, code 64 with
 # the half unit in, the first CLK edge one period after the start, supplies
