@@ -17,10 +17,11 @@ set core::clock 20e6
 set core::ratio 1.029
 
 # Longest clocked run, its last checkpoint. The ratio moves by about 0.5%
-# between corners, codes and mismatch samples, and a gain run at slow_cold
-# that started that far off still read 0.056% between its last two
-# microseconds at 6 us.
-set core::length 8e-6
+# between corners, codes and mismatch samples, and at slow_cold the loop
+# removes only a factor of about 1.5 of the error each microsecond, so a
+# run there at code 30 still read 0.023% between its last two microseconds
+# at 8 us.
+set core::length 10e-6
 
 # Fixture settings of a settled core: every output into 0.5 V, code 64 with
 # the half unit in, the first CLK edge one period after the start, supplies
