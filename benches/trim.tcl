@@ -33,7 +33,8 @@ if {[catch {
 
 # Fitted model
 puts [fit::report $parameters]
-puts [format "iout64_ua = %.6g" [dict get $fit iout64_ua]]
+puts "gain_code = [dict get $fit gain_code]"
+puts [format "iout_gain_ua = %.6g" [dict get $fit iout_gain_ua]]
 
 # Search on the model
 puts "code = $code"

@@ -90,7 +90,7 @@ Each failure below was met while the blocks of the first core were designed, wit
 2 Design failures, two-bank core
 ================================
 
-The second core replaces the single-bank switched resistor, its clock generator and the error amplifier's output stage. Each failure below was met while those blocks were designed, with its cause and its fix.
+The second core replaces the single-bank switched resistor, its clock generator and the error amplifier's output stage. Each failure below was met while those blocks were designed, with its cause and its fix. Its array and clock generator have since been replaced again (section 6).
 
 2.1 Clock generator
 -------------------
@@ -242,3 +242,88 @@ The error amplifier pulls the gate line from AVDD to AVDD - 0.9 V in 2.8 us at t
 The ``duty`` bench of the whole run on commit b4fe822 moves output 0 by -0.38% at tt when the CLK high time is 1 ns shorter, close to the 0.37% per ns that the plan predicts, and by -0.92% and +0.93% at 45% and 55% duty. That row is listed as open.
 
 The phi1 width follows the CLK pin's high time within -0.07 to -0.27 ns at every corner, -40 and 105 C, and AVDD of 1.62 and 1.98 V. It moves by 0.15 ns between the two supplies, about 0.06% of output at 0.37% per ns. The non-overlap gaps lie between 1.7 and 5.0 ns. The gap before phi1 falls to 1.7 ns at fast_hot, -40 C and 1.98 V, below the 2 ns that the plan budgets, while the phases still never overlap.
+
+6 Design failures, linear array and per-sample fit
+==================================================
+
+The third core keeps the error amplifier, mirror tree, comparator and level shifters of the second. Its array is redrawn from identical cells, its clock generator is rebuilt with fewer devices, and the trimmed, drift and duty rows take their code from the model fitted for each corner and mismatch sample. Each failure below was met on the way, with its cause and its fix.
+
+6.1 Cost of a clocked microsecond and the group size
+----------------------------------------------------
+
+The cost of the core was measured with the main bench at tt (an averaged operating point and 6 us of clocked core at 0.25 ns steps, four runs sharing the machine, working tree of commit 1a01a22). The drawn two-bank array took 58.6 CPU seconds. With schematic arrays in its place the bench took 52.3 seconds for the present array, 61.0 seconds for unit cells up to bit 2 and groups of eight from bit 3 (96 array devices), and 70.2 seconds for unit cells up to bit 1 and groups of four from bit 2 (144 array devices). Nearly all of it is the clocked run, since the operating points take about 1 CPU second. Groups of four from bit 2 cost about 1.5 CPU seconds more per clocked microsecond than groups of eight from bit 3, but leave every carry into a grouped bit short by 3r instead of 7r, where r is the part of a cell's parasitic that does not grow with its switches. With r near 0.5 fF and a mean LSB near 5.5 fF at fast_hot, 7r would use most of the 0.5 LSB budget, so groups of four from bit 2 were drawn, and the clock generator was rebuilt to pay for them.
+
+6.2 Linear array
+----------------
+
+**Cell residue from the route.** On the first redrawn array, each cell's route rose through a slot beside a bottom dummy row and jogged under row 0. The part of a cell's parasitic that does not grow with its units was 1.30 fF at tt, bit 0 read 1.14 LSB, and the carries into bits 4 to 6 read 0.48 to 0.70 LSB. A run with the devices alone showed that the switch junctions give only 0.05 fF of it, so the residue is wiring (metal 4 over the plane costs about 0.17 fF per um). Removing the bottom dummy row and running each route straight into its column cut it to 0.49 fF. A tail in the slot beside each group cell's units, ending 2.5 um above its top unit, brings it to 0.017 fF at fast_hot (``bits`` bench).
+
+**Coupling between neighbouring cells.** Two cells of one bit switch together, so their mutual coupling never counted, while a cell beside another bit kept it. Bit 6 then read 15.78 times bit 2. VSS shields between the columns fixed this.
+
+**Banks apart.** PB's line ran closer to the cells' via stacks and the plane edge than PA's, and bank B's plate-node risers were 1.4 um longer, so PB carried 13.5 fF more wiring than PA and the banks differed by 0.33% at code 64. VSS shields on both sides of the three lines brought this to 0.12%, and risers of one height to 0.019% (``half`` bench, tt). The plate-node lines are shielded by VSS rather than by their own node as the plan draws them, which leaves 7.4 fF between PA and PB. That charge moves twice in each period, so it counts in the clocked runs and the fitted gain but only once in the array's AC benches.
+
+**Sizing.** A 1.30 um unit (4.2 fF of MIM) gives a mean LSB of 6.51 fF at tt, and 16 plates of 6.09 um a bank put the fixed part at 1.50 pF with the plate node's wiring. The table gives the code for 10 uA at each corner, worked out from the main bench's output at code 64 and the bits bench's mean LSB on the drawing of commit ad7906b with the earlier clock generator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fixed part
+     - Mean LSB
+     - Output at code 64
+     - Step
+     - Code for 10 uA
+     - Margin to 0 and 127
+   * - tt
+     - 1.498 pF
+     - 6.512 fF
+     - 10.214 uA
+     - 0.365%
+     - 58.2
+     - 58 and 69
+   * - slow_cold
+     - 1.689 pF
+     - 7.669 fF
+     - 11.669 uA
+     - 0.380%
+     - 26.0
+     - 26 and 101
+   * - fast_hot
+     - 1.320 pF
+     - 5.519 fF
+     - 8.868 uA
+     - 0.351%
+     - 100.1
+     - 100 and 27
+
+The steps of code lie between 0.925 and 1.045 mean LSBs at every corner and crossing, the half unit reads 0.499 to 0.500 LSB, and the array measures 339.3 by 33.5 um (11,349 um^2).
+
+6.3 Clock generator
+-------------------
+
+**Device count.** The clock generator was rebuilt from 104 to 57 MOS devices: one master latch and a slave written on both sides through equal transmission gates, NOR phase drivers on a shared ENB pull-up, and a two-tap RC delay line. The main bench at tt dropped from 57.0 to 45.6 CPU seconds on the earlier array, and output 0 moved from 10.0155 to 10.0115 uA. Every MOS costs time at every iteration whether it switches or not, and with real phases the quiet part of each CLK period takes three Newton iterations per step instead of two, from trapezoidal ringing on stiff nodes. A smaller xmu cut the iterations by 12% but moved output 0 at tt by 0.29%, so it was not used.
+
+**Slave written through NMOS only.** With plain NMOS pass devices the rising slave node waited for the keeper PMOS, the handover moved 0.19 ns at tt, and the two directions parted at -40 C. Full transmission gates brought the drift back to 0.021 ns.
+
+**Handover overlap after the rebuild.** With 12 um PMOS and 2.5 um NMOS in the phase drivers the handover read -0.14 ns and output 0 at code 64 rose by 0.11%. Drivers of 10 um PMOS and 5 um NMOS give -0.054 to -0.075 ns at tt.
+
+**Opening gap with a wider grounding pull-down.** Widening the grounding NMOS for the larger array's grounding load loaded ground_off, and the opening gap fell to 1.26 ns at fast_hot. A wider delay inverter and a 3 um pull-up on ground_off restored it to 1.77 ns, and it stays at 1.68 ns with about three times the grounding-gate load.
+
+**Latch node dip.** With CLK at the top of the keeper stack, turning it on shared the hold node's charge with a discharged stack node, and hold fell to 1.23 V at 1.62 V at slow_cold. CLK now sits at the ground end with a 1 um restoring PMOS, and hold stays at 1.49 V or above.
+
+The handover now moves 0.018 to 0.027 ns over temperature and AVDD and the grounding gaps are at least 1.77 ns (``clkgen`` bench at the three corners). Output 0 at code 64 moves by less than 0.001% between 40, 50 and 60% CLK duty at tt and fast_hot.
+
+6.4 Per-sample fit and clocked starts
+-------------------------------------
+
+**Both series phases high at the averaged operating point.** In mismatch sample 1 at tt the operating point of the core with CLK low held both slaves of the toggle stage high, so both banks sat on node A. A ``.nodeset`` from the power-down point did not hold, because ngspice fell back to gmin stepping. The start now takes the clock generator's nodes from a power-down operating point, runs 20 ns with CLK low, and fails unless exactly one series phase is high.
+
+**Node A's own capacitance counted as Cs.** At fast_hot the model picked code 106, where the transistors read +0.99% and the model disagreed by -0.88%. The array's own capacitance at node A (53 to 57 fF with both banks off) never leaves node A, yet the fit counted it in Cs. It now counts in CB.
+
+**Node A started from the short run.** On the linear array with the rebuilt clock generator every gain run at tt, slow_cold and fast_hot ended unsettled, 0.12 to 0.18% apart between its last two microseconds. The sawtooth's low point was worked out from node A at the end of the 20 ns run with CLK low, where the joined bank, still at its power-down level, had shared CB's charge and left node A at 0.31 V, so the clocked run started from 0.28 V instead of 0.46 V. Node A now comes from the averaged operating point itself.
+
+**Clocked-to-averaged ratio.** On the linear array the settled clocked output at tt, code 64, reads 2.9% above the averaged operating point (10.245 against 10.032 uA from a start already divided by 1.008), so clocked starts divide the averaged resistor by 1.029 unless the fit has measured its own ratio. At slow_cold the loop removes only a factor of about 1.5 of the start's error each microsecond, and a run at code 30 read 0.023% between its last two microseconds at 8 us, so the longest run is 10 us.
+
+**Checkpoints.** Every settled clocked run checks its four outputs at 4 us and each whole microsecond after, and ends at the first checkpoint where the means of the two microseconds before it agree within 0.02%. The stops watch a ramp node, because a stop on time adds a breakpoint that moved the 5 to 6 us mean of the tt main run by 0.037%. ngspice applies the ``.ic`` lines of the clocked start again at each resume, which moved that mean by 0.012% at tt and not at all at fast_hot.
+
+**Comparator offset.** Each bisection trial of the offset in the core costs an operating point of the whole core, more than its 260 ns of transient, so a strobe 160 ns earlier saved only 7% while eight trials over +/-2.5 mV instead of ten over +/-10 mV saved 24% at the same 20 uV bracket (offset deck at tt, 34.6 and 26.4 CPU seconds, both 11.2 uV).

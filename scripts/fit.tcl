@@ -333,10 +333,30 @@ echo \"ripple = \$&ripple\""
 # ----------------------------------------------------------------------------
 # Whole fit
 # ----------------------------------------------------------------------------
+# Code of the gain run: the code whose model current, at the ratio that
+# clocked starts assume, lies nearest the trimmed target. The model's
+# slope over the whole range differs from the transistors' (0.64% between
+# codes 64 and 26 at slow_cold), so the gain is fitted where the search
+# will end rather than at mid-range.
+proc fit::gain_code {parameters} {
+    set trial [dict merge $parameters [list vref $fit::vref f_clk $core::clock \
+        r_trim $fit::rtrim ripple 0.0 gain $core::ratio]]
+    set target [expr {$fit::vref / $fit::rtrim}]
+    set best ""
+    for {set code 0} {$code < 128} {incr code} {
+        set distance [expr {abs([model::current $trial $code 1] - $target)}]
+        if {$best eq "" || $distance < $nearest} {
+            set best $code
+            set nearest $distance
+        }
+    }
+    return $best
+}
+
 # Model parameters at the header's corner, with the figures of the fit:
-# the clocked output at code 64, and its ratio to the output of the
-# averaged operating point at the same code, by which later clocked starts
-# scale the averaged resistor.
+# the gain run's code and clocked output, and its ratio to the output of
+# the averaged operating point at the same code, by which later clocked
+# starts scale the averaged resistor.
 proc fit::corner {folder header netlist vdd dvdd} {
     set includes "$header\n.include $netlist"
     set parameters [fit::array $folder $includes $vdd $dvdd]
@@ -345,17 +365,18 @@ proc fit::corner {folder header netlist vdd dvdd} {
     dict set parameters tau $tau
     dict set parameters delay $delay
 
-    set clocked [fit::clocked $folder gain $header $netlist 64 $core::length]
+    set code [fit::gain_code [dict merge $parameters {offset 0.0}]]
+    set clocked [fit::clocked $folder gain $header $netlist $code $core::length]
     dict with clocked {}
     dict set parameters vref   $fit::vref
     dict set parameters f_clk  $core::clock
     dict set parameters r_trim $fit::rtrim
     dict set parameters ripple $ripple
     dict set parameters gain 1.0
-    set gain [expr {1e-6 * $iout0_ua / [model::current $parameters 64 1]}]
+    set gain [expr {1e-6 * $iout0_ua / [model::current $parameters $code 1]}]
     dict set parameters gain $gain
     model::check $parameters
-    return [dict create parameters $parameters iout64_ua $iout0_ua \
+    return [dict create parameters $parameters gain_code $code iout_gain_ua $iout0_ua \
         scale [expr {$core::ratio * $iout0_ua / $averaged_ua}] wake $wake]
 }
 

@@ -117,3 +117,29 @@ check "every fitted parameter is printed in its unit" {
     expect_near [dict get $printed ripple_pct] 0.08 1e-6
     expect_near [dict get $printed filter_us] 0.65 1e-6
 }
+
+# 10 uA at a gain of 1.029 needs Cs / (1 - Cs / (2 (CB + Cs))) = 1.9436 pF,
+# so Cs = 1.7955 pF and 1.405 pF of fixed part and half unit leave 39.05
+# steps of 10 fF
+proc gain_parameters {zero} {
+    set parameters [dict create cb 10e-12 c_zero $zero c_half 5e-15 delay 1e-6 \
+        tau 1e-6 offset 0.0 filter_tau 0.5e-6]
+    for {set bit 0} {$bit < 7} {incr bit} {
+        dict set parameters c_bit$bit [expr {10e-15 * (1 << $bit)}]
+    }
+    return $parameters
+}
+
+check "gain code: nearest the target at the assumed ratio, ends of the range" {
+    expect_equal $core::ratio 1.029
+    expect_equal [fit::gain_code [gain_parameters 1.4e-12]] 39
+    expect_equal [fit::gain_code [gain_parameters 2.5e-12]] 0
+    expect_equal [fit::gain_code [gain_parameters 0.5e-12]] 127
+}
+
+check "gain code: a missing or garbled parameter fails" {
+    set parameters [gain_parameters 1.4e-12]
+    expect_error "*c_bit3*" {fit::gain_code [dict remove $parameters c_bit3]}
+    dict set parameters cb garbled
+    expect_error "*cb*" {fit::gain_code $parameters}
+}

@@ -28,14 +28,14 @@ Each block is one hand-written SPICE subcircuit under cells/, and cells/etamir_c
 
 | Cell | Function |
 |---|---|
-| etamir_clkgen | Toggle stage dividing CLK by two on its rising edges, matched series-phase drivers, grounding phases with the non-overlap gaps, power-down enables |
-| etamir_scres | Two banks, each with a 16/0.15 series switch, 1.2 pF of fixed plates and a 7-bit array of 6.25 fF MIM units. Bits 3 to 6 lie in a common-centroid grid with dummies, and bits 0 to 2 sit beside their switches. Bit 0 and the half unit are built from 3.125 fF half cells, and each bit and half cell has its own switch pair |
+| etamir_clkgen | Toggle stage dividing CLK by two on its rising edges, NOR series-phase drivers, grounding phases with the non-overlap gaps, power-down enables, 57 devices |
+| etamir_scres | Two banks, each with a 16/0.15 series switch, 16 fixed plates of 6.09 um and a 7-bit array of identical cells with 1.30 um MIM units. Every cell has its own series and grounding switch and the same local route. Bits 0 and 1 are one and two unit cells, and bits 2 to 6 are one to sixteen cells of four units with switches four times wider. The half unit is one unit cell in bank A, with an idle dummy cell in bank B |
 | etamir_ota | PMOS-input two-stage Miller OTA, folded first stage, PMOS driver from AVDD with a cascoded NMOS sink, own bias and a wake-up boost |
 | etamir_mirror | Reference branch, four cascoded outputs, low-voltage cascode bias, power-down |
 | etamir_comparator | PMOS-input StrongARM with output latch behind two identical RC filters |
 | etamir_levelup, etamir_leveldown | DVDD to AVDD and AVDD to DVDD level shifters with no static current |
 
-The drawn array measures 176.8 by 77.3 um. The picture below is made by layout/etamir_scres_png.py from the GDS that the build writes.
+The drawn array measures 339.3 by 33.5 um (11,349 um^2). The picture below is made by layout/etamir_scres_png.py from the GDS that the build writes.
 
 ![etamir_scres layout](doc/etamir_scres_layout.png)
 
