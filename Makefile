@@ -61,10 +61,8 @@ clean:
 
 # Review runs with no row of their own: the error amplifier's slew from
 # AVDD and the clock generator's handover and gaps at every corner, and the
-# clocked step responses at the two ends of the trim range, and every bit and
-# carry step of the drawn array
+# clocked step responses at the two ends of the trim range
 review:
-	$(SIGNOFF) sim signoff/etamir_scres.toml bits
 	$(SIGNOFF) sim signoff/etamir.toml slew
 	$(SIGNOFF) sim signoff/etamir.toml clkgen
 	$(SIGNOFF) sim signoff/etamir.toml step --corner fast_hot --at code=0

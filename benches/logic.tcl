@@ -11,42 +11,81 @@ namespace eval logic {}
 # ----------------------------------------------------------------------------
 # Model parameters
 # ----------------------------------------------------------------------------
-# Development values from earlier transistor runs of the core. The bit
-# capacitances are 12% higher at slow_cold (cap high) and 12% lower at
-# fast_hot (cap low), and c_zero and c_half stay at their typical values.
+# Fitted by the trim bench on the linear array at each corner
+# (signoff sim signoff/etamir.toml trim --corner NAME on commit 15decb3),
+# typed in because benches share no results.
 proc logic::corner_parameters {corner} {
-    set typical {
+    set common {
         vref       0.5
         f_clk      20e6
-        cb         10.0e-12
-        c_zero     1.36e-12
-        c_bit0     10.1e-15
-        c_bit1     15.1e-15
-        c_bit2     28.3e-15
-        c_bit3     60.2e-15
-        c_bit4     108e-15
-        c_bit5     219e-15
-        c_bit6     437e-15
-        c_half     5.1e-15
-        gain       0.98
-        ripple     0.001
-        delay      3e-6
-        tau        1.4e-6
-        offset     0.4e-3
-        filter_tau 0.5e-6
         r_trim     50e3
     }
     switch -- $corner {
-        tt        {return $typical}
-        slow_cold {set scale 1.12; set changes {gain 0.95 tau 3e-6 delay 6e-6}}
-        fast_hot  {set scale 0.88; set changes {tau 1.0e-6 delay 2e-6}}
-        default   {error "no model parameters for corner '$corner'"}
+        tt {
+            set fitted {
+                gain       1.0305
+                cb         10.081e-12
+                c_zero     1413.9e-15
+                c_bit0     6.665e-15
+                c_bit1     12.965e-15
+                c_bit2     26.285e-15
+                c_bit3     52.21e-15
+                c_bit4     104.3e-15
+                c_bit5     208.42e-15
+                c_bit6     416.83e-15
+                c_half     3.33e-15
+                ripple     0.70928e-3
+                delay      0.26235e-6
+                tau        1.3089e-6
+                offset     0.0112e-3
+                filter_tau 0.65547e-6
+            }
+        }
+        slow_cold {
+            set fitted {
+                gain       1.0206
+                cb         11.293e-12
+                c_zero     1605.2e-15
+                c_bit0     7.83e-15
+                c_bit1     15.3e-15
+                c_bit2     31.0e-15
+                c_bit3     61.64e-15
+                c_bit4     123.16e-15
+                c_bit5     246.16e-15
+                c_bit6     492.29e-15
+                c_half     3.915e-15
+                ripple     0.55484e-3
+                delay      2.7893e-6
+                tau        1.6917e-6
+                offset     0.0615e-3
+                filter_tau 0.82608e-6
+            }
+        }
+        fast_hot {
+            set fitted {
+                gain       1.0425
+                cb         8.9308e-12
+                c_zero     1237.3e-15
+                c_bit0     5.67e-15
+                c_bit1     10.98e-15
+                c_bit2     22.26e-15
+                c_bit3     44.16e-15
+                c_bit4     88.2e-15
+                c_bit5     176.25e-15
+                c_bit6     352.49e-15
+                c_half     2.83e-15
+                ripple     1.3592e-3
+                delay      0.83718e-6
+                tau        0.98863e-6
+                offset     -0.0341e-3
+                filter_tau 0.50087e-6
+            }
+        }
+        default {
+            error "no model parameters for corner '$corner'"
+        }
     }
-    set parameters [dict merge $typical $changes]
-    foreach name {c_bit0 c_bit1 c_bit2 c_bit3 c_bit4 c_bit5 c_bit6} {
-        dict set parameters $name [expr {$scale * [dict get $typical $name]}]
-    }
-    return $parameters
+    return [dict merge $common $fitted]
 }
 
 # ----------------------------------------------------------------------------
