@@ -94,16 +94,15 @@ The test command, which builds the array's layout and the netlist, runs the proj
 
     make check
 
-Review runs with no row of their own (every bit and carry step of the drawn array, the error amplifier's slew, the clock generator's handover and gaps, the clocked step responses) and the 10 kHz supply-ripple run:
+Review runs with no row of their own (the error amplifier's slew, the clock generator's handover and gaps, the clocked step responses) and the 10 kHz supply-ripple run:
 
     make review
     make supply-slow
 
 The crossings of the specification's ranges are corners of review/crossings.toml for the core and review/crossings_scres.toml for the drawn array, which CI does not run; `signoff sim review/crossings.toml BENCH --corner NAME` runs one.
 
-The trim on the fitted model, the noise estimate of the averaged loop (from .noise, an estimate only, because ngspice has no periodic noise analysis) and the datasheet generator:
+The noise estimate of the averaged loop (from .noise, an estimate only, because ngspice has no periodic noise analysis) and the datasheet generator:
 
-    make trim-model
     make noise
     make datasheet
 
@@ -111,4 +110,4 @@ Tcl 8.6, GNU make, ngspice 45, Magic, Netgen, Icarus Verilog, Yosys, OpenROAD wi
 
 ## 4 Documents
 
-doc/design_review.rst holds the review of the plan with the run that covers each finding, including the departure from the specification's 1.6 pF fixed part (R15) and the array's small bits drawn beside their switches instead of in the common-centroid grid (R20). doc/design_notes.rst gives the design failures met, each with its cause and fix, the crossing runs and the cost of the whole run.
+doc/design_review.rst holds the review of the plan with the run that covers each finding, including the departure from the specification's 1.6 pF fixed part (R15) and the plate-node lines shielded by VSS instead of by their own node (R21). doc/design_notes.rst gives the design failures met, each with its cause and fix, the crossing runs and the cost of the whole run.
