@@ -180,7 +180,7 @@ Left open in the block: the second pole lies at 1.6 to 2.3 MHz against a 2 MHz b
 
 **Search on an array with short carries.** The real-number model (model/etamir.sv) fitted at tt from the extracted array gives bits of 10.4, 15.0, 28.2, 59.7, 107.6, 215.7 and 433.4 fF, so bit 4 is 5.6 fF below bits 0 to 3 together and bit 6 is 3.1 fF below bits 0 to 5 (the trim_model bench at tt on the working tree after commit ff06ab7, outside CI). Code 64 then gives less current than code 63. The search logic, which clears a bit when the output is above target, ended at code 64 at tt while code 62 lay nearest to 10 uA, two codes away, with the current at code 64 still within half a step (+0.21% on the model). The logic bench found the same on its development sets at 30 of 776 target points, always at those carries. The fix lies in the array: one, two and four more units on bits 4, 5 and 6 of each bank make every carry step positive. It needs a new drawing, so search_accuracy stays open.
 
-**First model-picked trim.** The first run of the trim on the fitted model (bench trim_model, the fit's clocked run at code 64 for 6 us and the run at the picked code for 3.5 us from an averaged start scaled by the fitted clocked-to-averaged ratio of 0.977) picked codes 64, 30 and 106 at tt, slow_cold and fast_hot and 61 to 66 in the first six mismatch samples. The transistors read +0.37, -0.95 and +0.70% and -3.3 to +0.92%, and the model disagreed with them by -0.59 to +3.4%, against the 0.5% of the specification. The transistor search of the trim bench gave +0.07 to +0.54% at the same corners. A settled run at code 64 at tt read 10.021 uA after 6 us from the plain averaged start and 10.037 uA after 3.5 us from the scaled one, so at least 0.15% of the disagreement is settling of one of the two runs. The trimmed rows therefore stay on the transistor search until the fit's runs are shown settled, and the model-picked trim is a review bench.
+**First model-picked trim.** The first run of the trim on the fitted model (bench trim_model, the fit's clocked run at code 64 for 6 us and the run at the picked code for 3.5 us from an averaged start scaled by the fitted clocked-to-averaged ratio of 0.977) picked codes 64, 30 and 106 at tt, slow_cold and fast_hot and 61 to 66 in the first six mismatch samples. The transistors read +0.37, -0.95 and +0.70% and -3.3 to +0.92%, and the model disagreed with them by -0.59 to +3.4%, against the 0.5% of the specification. The transistor search of the trim bench gave +0.07 to +0.54% at the same corners. A settled run at code 64 at tt read 10.021 uA after 6 us from the plain averaged start and 10.037 uA after 3.5 us from the scaled one, so at least 0.15% of the disagreement is settling of one of the two runs. The trimmed rows therefore stay on the transistor search until the fit's runs are shown settled, and the model-picked trim is a review bench. Section 6.4 gives the per-sample fit that replaced it.
 
 **Comparator offset in the core.** The fit takes the offset from the core's own comparator with the clock stopped, by bisection over the trim resistor's source. At 0.1 ns steps over the whole 300 ns of each trial it cost 81 CPU seconds at tt. Breakpoints every 0.1 ns over the decision only, with free steps elsewhere and ten trials, gave the same trip point within 3 uV in 38 CPU seconds.
 
@@ -211,6 +211,9 @@ Each block's shortest bench was run once at the crossings that the specification
    * - etamir_scres, ``half`` (extracted array, review/crossings_scres.toml)
      - ff, 105 C, 1.62 V, res and cap low; ss, -40 C, 1.62 V, res and cap low; ff, 105 C, 1.98 V, res and cap high
      - 0.506, 0.506 and 0.505 LSB on the drawing before section 2.2's changes, 0.507, 0.507 and 0.505 LSB after them; row met
+   * - etamir_scres, ``half`` and ``bits`` on the linear array of section 6.2
+     - the same three crossings of review/crossings_scres.toml
+     - half unit 0.49932, 0.49938 and 0.49992 LSB; every step of code 0.925 to 1.045, 0.927 to 1.044 and 0.951 to 1.045 mean LSBs; residue 0.017, 0.017 and -0.019 fF; rows half_unit and code_step met
    * - etamir_mirror with etamir_ota, ``match`` (30 samples)
      - ff, 105 C, 1.62 V, res and cap low; ss, -40 C, 1.62 V, res and cap low; ff, 105 C, 1.98 V, res and cap high
      - output-to-output sigma 0.20, 0.26 and 0.20%, stretch row met
@@ -323,6 +326,8 @@ The handover now moves 0.018 to 0.027 ns over temperature and AVDD and the groun
 **Node A started from the short run.** On the linear array with the rebuilt clock generator every gain run at tt, slow_cold and fast_hot ended unsettled, 0.12 to 0.18% apart between its last two microseconds. The sawtooth's low point was worked out from node A at the end of the 20 ns run with CLK low, where the joined bank, still at its power-down level, had shared CB's charge and left node A at 0.31 V, so the clocked run started from 0.28 V instead of 0.46 V. Node A now comes from the averaged operating point itself.
 
 **Clocked-to-averaged ratio.** On the linear array the settled clocked output at tt, code 64, reads 2.9% above the averaged operating point (10.245 against 10.032 uA from a start already divided by 1.008), so clocked starts divide the averaged resistor by 1.029 unless the fit has measured its own ratio. At slow_cold the loop removes only a factor of about 1.5 of the start's error each microsecond, and a run at code 30 read 0.023% between its last two microseconds at 8 us, so the longest run is 10 us.
+
+**Model slope across the code range.** With the gain fitted at code 64, the trim bench at slow_cold picked code 26, where the transistors read 9.917 uA (-0.84%) and the model 9.980 uA, 0.64% apart against the 0.5% of the specification (commit 2cad793). At tt (code 58) and fast_hot (code 95) the model read +0.09% and -0.31% from the transistors. Over those 38 codes the transistors behave as if the array's fixed part were about 78 fF smaller than its AC value, and the cause was not found. The gain run is now made at the code whose model current, at the assumed clocked-to-averaged ratio, lies nearest 10 uA. The same three corners then picked codes 58, 28 and 94 (gain runs at 58, 26 and 98), with output 0 at +0.06%, +0.13% and +0.004% and the model at -0.0003%, -0.04% and -0.14% from the transistors, and the search ended on the best code at each (commit 15decb3). The picked code's run starts with the fit's own ratio, so it is a separate check of settling even where it lands on the gain run's code.
 
 **Checkpoints.** Every settled clocked run checks its four outputs at 4 us and each whole microsecond after, and ends at the first checkpoint where the means of the two microseconds before it agree within 0.02%. The stops watch a ramp node, because a stop on time adds a breakpoint that moved the 5 to 6 us mean of the tt main run by 0.037%. ngspice applies the ``.ic`` lines of the clocked start again at each resume, which moved that mean by 0.012% at tt and not at all at fast_hot.
 
