@@ -167,7 +167,7 @@ proc core::settled {run output early late} {
     if {![core::agrees $run $output $early $late]} {
         puts stderr [format "unsettled: run %s, %s, means %.6g and %.6g over the last two microseconds (%+.4f%%)" \
             $run $output $early $late [expr {100.0 * ($late - $early) / $late}]]
-        error "run $run is unsettled at $output"
+        return -code error -errorcode {CORE UNSETTLED} "run $run is unsettled at $output"
     }
     return $late
 }
@@ -245,14 +245,14 @@ set core::elapsed "VELAPSED ELAPSED 0 pwl(0 0 1m 1k)"
 # conditions use gt and eq. After the run, early0 to late3 hold the means
 # in A before the checkpoint that ended it, and tail_from and tail_to its
 # last microsecond, for a caller's measures.
-proc core::tail_control {length} {
+proc core::tail_control {length {step 0.25n}} {
     set times [core::checkpoints $length]
     set count [llength $times]
     set lines [list "save v(ELAPSED)" "set numdgt=10"]
     if {$count > 1} {
         lappend lines "stop when v(ELAPSED) gt [format %.6g [expr {[lindex $times 0] * 1e6}]]"
     }
-    lappend lines "tran 0.25n [format %.6g $length] 0 0.25n"
+    lappend lines "tran $step [format %.6g $length] 0 $step"
     set closing {}
     for {set index 1} {$index <= $count} {incr index} {
         set indent [string repeat "  " [expr {$index - 1}]]
@@ -343,7 +343,10 @@ proc core::tail_outputs {run text length} {
 # limit they landed late and moved the output by up to 3% with AVDD, and at
 # 0.5 ns the fast_hot output still wandered by 1%, so every clocked run of
 # the core that is held to 1% steps at 0.25 ns. KLU solves the same matrix
-# about 11% faster than the default sparse solver.
+# about 11% faster than the default sparse solver. At ff, -40 C and 1.98 V
+# the 0.25 ns step itself made the microsecond means wander by 0.1% and
+# read 0.65% high, while 0.125 ns settled to seven digits, so a run left
+# unsettled at 0.25 ns is run once more at 0.125 ns before it is refused.
 #
 # A clocked run of the core from its clocked start, for at most length
 # seconds. Returns iout0_ua to iout3_ua, each the settled mean of the last
@@ -352,17 +355,26 @@ proc core::tail_outputs {run text length} {
 # microsecond with from=$&tail_from to=$&tail_to.
 proc core::settled_outputs {folder name header netlist settings length {extra ""} {more ""} {wanted {}} {scale ""}} {
     set start [core::settled_start $folder $name $header $netlist $settings $scale]
-    set control "save i(VO0) i(VO1) i(VO2) i(VO3) i(VAVDD) i(VDVDD)\noption klu"
-    append control "\n[core::tail_control $length]"
-    append control "\n[core::probe_control]\n$more"
-    set deck [core::deck "clocked core" "$header\n.include $netlist" $settings \
-        "VPD PDNS 0 {dvdd}\nVST STBS 0 0\n$core::elapsed\n$extra\n[dict get $start initial]" $control]
-    set found [spice::run $folder $name $deck [concat tail_end_us draw_v $wanted]]
+    set steps [list $name 0.25n ${name}_fine 0.125n]
+    foreach {run step} $steps {
+        set control "save i(VO0) i(VO1) i(VO2) i(VO3) i(VAVDD) i(VDVDD)\noption klu"
+        append control "\n[core::tail_control $length $step]"
+        append control "\n[core::probe_control]\n$more"
+        set deck [core::deck "clocked core" "$header\n.include $netlist" $settings \
+            "VPD PDNS 0 {dvdd}\nVST STBS 0 0\n$core::elapsed\n$extra\n[dict get $start initial]" $control]
+        set found [spice::run $folder $run $deck [concat tail_end_us draw_v $wanted]]
 
-    if {[dict get $found draw_v] != [dict get $start draw]} {
-        error "run $name: the probed device draws [dict get $start draw] V averaged and [dict get $found draw_v] V clocked"
+        if {[dict get $found draw_v] != [dict get $start draw]} {
+            error "run $run: the probed device draws [dict get $start draw] V averaged and [dict get $found draw_v] V clocked"
+        }
+        if {![catch {core::tail_outputs $run [spice::file_text [file join $folder $run.log]] $length} tail options]} {
+            break
+        }
+        if {[dict get $options -errorcode] ne {CORE UNSETTLED} || $step eq [lindex $steps end]} {
+            return -options $options $tail
+        }
+        puts stderr "run $run is rerun at a [lindex $steps end] step"
     }
-    set tail [core::tail_outputs $name [spice::file_text [file join $folder $name.log]] $length]
     set figures [dict get $tail outputs]
     foreach figure $wanted {
         dict set figures $figure [dict get $found $figure]

@@ -147,21 +147,34 @@ proc fit::array {folder includes vdd dvdd} {
 # ----------------------------------------------------------------------------
 # The core powered with its clock stopped, IOUT0 fed through the 50 kOhm
 # trim resistor with its 2 pF of pin, and the comparator strobed once a
-# trial. The mirror's small leakage into IOUT0 shifts the pin from the
-# source, so the offset is taken between the pins, IOUT0 against VREF,
-# just before the strobe. A bisection over the source, 8 trials over
-# +/-2.5 mV (more than five sigma of the pair), brackets the trip point
-# within 10 uV. Each trial's operating point costs more than its 260 ns of
-# transient, so the bracket is kept narrow rather than the trials short. The StrongARM misreads
-# small inputs at a 1 ns step, so breakpoints every 0.1 ns cover its
-# decision and the run steps freely elsewhere.
+# trial. With the clock stopped the tree's leakage, or in some mismatch
+# samples the tree itself (17 uA in one), shifts the pin far from the
+# source, so a first trial measures that shift and the bisection is
+# centred where the pin sits at VREF. The offset is taken between the
+# pins, IOUT0 against VREF, just before the strobe. Eight trials over
+# +/-2.5 mV (more than five sigma of the pair) bracket the trip point
+# within 10 uV. Each trial's operating point costs more than its 260 ns
+# of transient, so the bracket is kept narrow rather than the trials
+# short. The StrongARM misreads small inputs at a 1 ns step, so
+# breakpoints every 0.1 ns cover its decision and the run steps freely
+# elsewhere.
 proc fit::offset_control {} {
     return {save v(COMP) v(IOUT0) v(VREF) v(DVDD)
-let low = 0.4975
-let high = 0.5025
+let centre = 0.5
+let middle = 0.5
+let difference = 0
+let low = 0
+let high = 0
 let low_diff = 0
 let high_diff = 0
 let trial = 0
+alter VO0 dc = 0.5
+tran 1n 260n
+meas tran pin find v(IOUT0) at=190n
+meas tran reference find v(VREF) at=190n
+let centre = 0.5 - (pin - reference)
+let low = centre - 2.5e-3
+let high = centre + 2.5e-3
 while trial < 8
   let middle = (low + high) / 2
   alter VO0 dc = $&middle
@@ -182,10 +195,10 @@ while trial < 8
 end
 let offset_v = (low_diff + high_diff) / 2
 let edge = 0
-if low < 0.49751
+if low < centre - 2.49e-3
   let edge = 1
 end
-if high > 0.50249
+if high > centre + 2.49e-3
   let edge = 1
 end
 echo "offset_v = $&offset_v"
