@@ -331,4 +331,8 @@ The handover now moves 0.018 to 0.027 ns over temperature and AVDD and the groun
 
 **Checkpoints.** Every settled clocked run checks its four outputs at 4 us and each whole microsecond after, and ends at the first checkpoint where the means of the two microseconds before it agree within 0.02%. The stops watch a ramp node, because a stop on time adds a breakpoint that moved the 5 to 6 us mean of the tt main run by 0.037%. ngspice applies the ``.ic`` lines of the clocked start again at each resume, which moved that mean by 0.012% at tt and not at all at fast_hot.
 
+**Clock generator half on at the averaged point.** The whole run on commit acde4a7 lost mismatch sample 4 at tt. Its averaged operating point left bank B's series phase at 0.68 V beside both grounding phases high, a DC path from node A through bank B that ran the tree at 27 uA, so the gain run started 18% high and was still unsettled at 10 us. With the clock stopped the same state held IOUT0 at 1.37 V in the offset deck, so the bisection around a 0.5 V source never crossed the trip point. The short run now holds only the clock generator's own nodes at their power-down values and lets its initial operating point solve every other node, and the offset bisection is centred where the pin sits at VREF after a first trial measures the pin's shift.
+
+**Step too coarse at ff and -40 C.** In the same run the drift bench at fast_hot lost its condition at -40 C and 1.98 V: the microsecond means of output 0 wandered by about 0.1% (10.006 to 10.017 uA) up to 10 us, with or without the checkpoints' resumes. The same deck at 0.125 ns settled to seven digits at 9.9450 uA by 4 us, 0.65% below the 0.25 ns figure. A run left unsettled at 0.25 ns is therefore run once more at 0.125 ns before it is refused. At 105 C the two steps differed by 0.07% (main deck at fast_hot, 8.9263 against 8.9329 uA).
+
 **Comparator offset.** Each bisection trial of the offset in the core costs an operating point of the whole core, more than its 260 ns of transient, so a strobe 160 ns earlier saved only 7% while eight trials over +/-2.5 mV instead of ten over +/-10 mV saved 24% at the same 20 uV bracket (offset deck at tt, 34.6 and 26.4 CPU seconds, both 11.2 uV).

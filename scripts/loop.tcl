@@ -190,19 +190,22 @@ proc loop::settled_start {folder name includes coreFile parameters fixture lengt
         $includes $averaged $parameters $fixture "" $control] {done}
     set up [spice::file_text [file join $folder ${name}_up.log]]
 
-    # The toggle stage's latches are bistable at DC, and in a mismatch
-    # sample the operating point held both series phases high. Power-down
-    # sets their state, so a short run with CLK low starts the clock
-    # generator's nodes from the power-down point and every other node
-    # from the averaged one, and its last values are taken.
+    # The toggle stage's latches are bistable at DC. In one mismatch sample
+    # the operating point held both series phases high, and in another it
+    # left bank B's series phase half on beside its grounding phase, a DC
+    # path from node A that ran the tree at 27 uA. Power-down sets their
+    # state, so a short run holds the clock generator's own nodes at the
+    # power-down point while its initial operating point solves every
+    # other node, and its last values are taken. Node A's value at that
+    # operating point sets the sawtooth's low point.
     set nodes [averaged::node_names $up xdut. {xsc xavg}]
-    set initial [averaged::initial_conditions $up xdut. {xsc xavg xcg}]
-    append initial "\n" [averaged::initial_conditions $down xdut.xcg. {}]
+    set initial [averaged::initial_conditions $down xdut.xcg. {}]
     set end 20e-9
     set control "option klu\ntran 0.1n $end 0 0.1n\n"
-    set wanted {}
+    append control "let start_a = v(xdut.a)\[0\]\necho \"start_a = \$&start_a\"\n"
+    set wanted {start_a}
     foreach node $nodes {
-        set index [llength $wanted]
+        set index [expr {[llength $wanted] - 1}]
         append control "meas tran final$index find v($node) at=$end\n"
         append control "echo \"node$index = \$&final$index\"\n"
         lappend wanted node$index
@@ -218,10 +221,9 @@ proc loop::settled_start {folder name includes coreFile parameters fixture lengt
     }
     loop::check_phases $text
 
-    # Node A comes from the averaged point itself. In the short run the
-    # joined bank, still at its power-down level, shares CB's charge, which
-    # left node A near 0.31 V at tt on the linear array.
-    set low [averaged::low_point [averaged::node_value $up xdut.a] \
+    # By the end of the short run a handover can have joined a discharged
+    # bank, which left node A near 0.31 V at tt on the linear array.
+    set low [averaged::low_point [dict get $found start_a] \
         [dict get $parts cb] [dict get $parts cs]]
     return [averaged::initial_conditions $text xdut. {xsc xavg} [dict create xdut.a $low]]
 }

@@ -267,3 +267,10 @@ check "an output with its own voltage leaves vo" {
         error "parameters read '$line'"
     }
 }
+
+check "settled: an unsettled output is refused with its own error code" {
+    set code [catch {core::settled run1 "output 0" 10.00 10.01} message options]
+    expect_equal $code 1
+    expect_equal [dict get $options -errorcode] {CORE UNSETTLED}
+    expect_equal [core::settled run1 "output 0" 10.0010 10.0000] 10.0000
+}
