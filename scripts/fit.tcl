@@ -317,9 +317,9 @@ set fit::trimPin "CPIN0 IOUT0 0 2p"
 
 # Output 0 of the averaged operating point written by a clocked start
 proc fit::averaged_output {folder name} {
-    set text [spice::file_text [file join $folder ${name}_averaged_up.log]]
-    if {[regexp -all -line {^iout0\s*=} $text] != 1 ||
-        ![regexp -line {^iout0\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$} $text -> voltage] ||
+    set text [spice::file_text [file join $folder ${name}_averaged.log]]
+    if {[regexp -all -line {^start_iout0\s*=} $text] != 1 ||
+        ![regexp -line {^start_iout0\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$} $text -> voltage] ||
         $voltage <= 0} {
         error "averaged operating point of $name has no single IOUT0 voltage"
     }
