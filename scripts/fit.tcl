@@ -212,9 +212,22 @@ proc fit::offset {folder includes} {
         append points [format " %.4en %d" [expr {199.0 + 0.1 * $point}] [expr {$point % 2}]]
     }
     append strobe "\nVBP BP 0 pwl($points)\nRBP BP 0 1meg"
-    set deck [core::deck "comparator offset in the core" $includes \
-        {word 64 half 1 vo0 0.5 rload0 50k tclk 1} \
-        "VPD PDNS 0 {dvdd}\n$strobe\nCPIN0 IOUT0 0 2p" [fit::offset_control]]
+    set settings {word 64 half 1 vo0 0.5 rload0 50k tclk 1}
+
+    # With the clock stopped the toggle stage's latches are bistable, and
+    # in one mismatch sample the operating point left a bank's series and
+    # grounding phases on together, which held the tree at 17 uA and read
+    # a 5 mV offset. Each trial's operating point therefore holds the
+    # clock generator's own nodes at their power-down values.
+    set down [core::deck "comparator offset deck in power-down" $includes $settings \
+        "VPD PDNS 0 0\n$strobe\nCPIN0 IOUT0 0 2p" \
+        "op\nprint all\nlet done = 1\necho \"done = \$&done\""]
+    spice::run $folder offset_down $down {done}
+    set held [averaged::initial_conditions \
+        [spice::file_text [file join $folder offset_down.log]] xdut.xcg. {}]
+
+    set deck [core::deck "comparator offset in the core" $includes $settings \
+        "VPD PDNS 0 {dvdd}\n$strobe\nCPIN0 IOUT0 0 2p\n$held" [fit::offset_control]]
     set found [spice::run $folder offset $deck {offset_v edge}]
     if {[dict get $found edge] != 0} {
         error "comparator never switched inside +/-2.5 mV"
