@@ -231,6 +231,41 @@ Moving the clocked runs from 0.5 to 0.25 ns steps costs about 27% more CPU for e
 
 The whole run that ``.ci/run`` made on a clean clone of commit c8ac8a6 took 47.8 minutes and 303 CPU minutes on eight cores (303.4 minutes of user time and 1.4 of system time), still twice the target of 150 CPU minutes. The nineteen searches (thirteen in the trim bench, three each in the drift and duty benches) take 9 to 10 CPU minutes each, about 180 of the 303, the six wake runs about 5 minutes each, and the start-up and late-clock runs about 4 each. The drift benches ran for 23 to 24 minutes, inside the 60 minutes that the drift and duty benches now allow. A split of the cost, from the main bench's deck of that run at tt (6 us, 0.25 ns, outside CI), took 70.9 CPU seconds as it stands, 60.5 with the schematic array in place of the extracted one, and 35.6 with ideal phases in place of the clock generator. Half of every clocked microsecond is therefore spent in the clock generator's 100 devices, which is where a cheaper core would start.
 
+The linear array and the per-sample fit were measured in two whole runs of ``.ci/run`` on clean clones with an empty HOME. The first, on commit acde4a7, took 141 CPU minutes (8,329 s of user and 122 s of system time) and ended SIGNOFF FAIL, with mismatch sample 4 of the trim bench and the fast_hot drift bench lost to the two failures of section 6.4. The second, on commit 44a9196, ended SIGNOFF PASS for both configurations in 25.9 minutes and 171 CPU minutes (10,152 s of user and 134 s of system time). It is over the 100 CPU minutes that keep a 2-core machine well inside CI's 120 minutes, and over the 150 minutes of the plan's upper bound. The table gives the split by bench of the second run, from the first and last file times of each run folder, which with one thread a run and eight runs on eight cores is close to its CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes
+   * - drift (fit, reference, four conditions, temperature box, duty)
+     - 3
+     - 52.7
+   * - trim (fit and picked code)
+     - 13
+     - 46.7
+   * - wake (20 us, two output voltages)
+     - 6
+     - 25.8
+   * - start_late
+     - 3
+     - 14.2
+   * - start
+     - 3
+     - 11.1
+   * - offset (comparator alone)
+     - 90
+     - 8.3
+   * - supply
+     - 3
+     - 5.9
+   * - main, active, pd, match, stab, logic, flow
+     - 45
+     - 7.4
+
+Of the 69 settled clocked runs, 33 ended at the 4 us checkpoint, 22 at 5 us, 4 at 6 us and 10 between 7 and 10 us, and one run (fast_hot, -40 C, 1.98 V) was rerun at 0.125 ns. The same benches cost less when run alone (the trim bench 170 CPU seconds a sample and the drift bench 916 CPU seconds at fast_hot), and part of the difference between the two whole runs may be the machine's load, which was not separated. The cuts still open are the duty runs inside the drift bench (four a corner), the wake runs, which hold 20 us of clocked core at 0.25 ns six times, and the start-up runs at 1 ns.
+
 5 Review runs
 =============
 

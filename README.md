@@ -41,46 +41,46 @@ The drawn array measures 339.3 by 33.5 um (11,349 um^2). The picture below is ma
 
 ## 2 Results
 
-Every figure below comes from the whole `signoff run signoff/etamir.toml` that `.ci/run` made on a clean clone of commit c8ac8a6, which ended SIGNOFF OPEN with only the rows of the model, the search logic and its flow open. The table is the one that run wrote to build/signoff/etamir/spec/table.md. Every figure is from the schematic of the core's blocks with the extracted etamir_scres in place of its schematic. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_hot (ff, 1.98 V, 105 C, res and cap low), and each row gives its worst value with the corner.
+Every figure below comes from the whole `signoff run signoff/etamir.toml` that `.ci/run` made on a clean clone of commit 44a9196, which ended SIGNOFF PASS. The table is the one that run wrote to build/signoff/etamir/spec/table.md. Every figure is from the schematic of the core's blocks with the extracted etamir_scres in place of its schematic. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_hot (ff, 1.98 V, 105 C, res and cap low), and each row gives its worst value with the corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| output 0 at the searched code against 10 uA | at least -1, at most 1 | 0.536 | % | tt dvdd=1.8 temp=27 vdd=1.8 | 0.066 | 0.536 | met on the schematic |
-| output 0 at the searched code, fixed-seed mismatch run | at least -1, at most 1 | 0.732 | % | tt dvdd=1.8 temp=27 vdd=1.8 sample 1 | -0.2726 | 0.732 | met on the schematic |
-| code held, AVDD 1.62-1.98 V, -40 to 105 C, output 0.2-1.0 V | at least -1.5, at most 1.5 | -0.43 | % | fast_hot | -0.43 | 0.07157 | met on the schematic |
-| model against transistors at the searched code | at least -0.5, at most 0.5 |  | % |  |  |  | not measured |
-| search logic against the best code on the model | at most 1 |  | codes |  |  |  | not measured |
+| output 0 at the searched code against 10 uA | at least -1, at most 1 | 0.1222 | % | slow_cold dvdd=1.8 temp=27 vdd=1.8 | -0.00432 | 0.1222 | met on the schematic |
+| output 0 at the searched code, fixed-seed mismatch run | at least -1, at most 1 | -0.3192 | % | tt dvdd=1.8 temp=27 vdd=1.8 sample 7 | -0.3192 | 0.1859 | met on the schematic |
+| code held, AVDD 1.62-1.98 V, -40 to 105 C, output 0.2-1.0 V | at least -1.5, at most 1.5 | -0.6368 | % | fast_hot | -0.6368 | 0.4754 | met on the schematic |
+| model against transistors at the searched code | at least -0.5, at most 0.5 | -0.1684 | % | fast_hot dvdd=1.8 temp=27 vdd=1.8 | -0.1684 | -0.0001999 | met on the schematic |
+| search logic against the best code on the model | at most 1 | 0 | codes | tt dvdd=1.8 temp=27 vdd=1.8 | 0 | 0 | met on the schematic |
 | StrongARM input-referred offset | at most 1 | 0.38548 | mV | tt, sigma of 30 samples | 0.38548 | 0.38548 | met on the schematic |
-| 20 MHz output ripple, every output | at most 2 | 0.07986 | % p-p | fast_hot vout=0.2 | 0.0524 | 0.07986 | met on the schematic |
-| power-down release to within 1% of final, every output | at most 20 | 10.59 | us | slow_cold vout=1.0 | 4.852 | 10.59 | met on the schematic |
-| AVDD current in power-down with the clock stopped | at most 1 | 0.010731 | uA | fast_hot | 0.0009512 | 0.010731 | met on the schematic |
-| AVDD current with the outputs loaded | at most 200 | 105.4 | uA | tt | 105.4 | 105.4 | met on the schematic |
-| current loop, both ends of the trim range | at least 55 | 69.33 | deg | fast_hot code=0 | 69.33 | 83.8 | met on the schematic |
-| every output after a supply ramp, code 64 | at least 7.5, at most 12.5 | 11.539 | uA | slow_cold | 8.5218 | 11.539 | met on the schematic |
-| every output at code 64 | at least 9.5, at most 10.5 | 10.015 | uA | tt | 10.015 | 10.015 | met on the schematic |
-| every output at code 64 | at least 7.5, at most 12.5 | 11.542 | uA | slow_cold | 8.6227 | 11.542 | met on the schematic |
-| self-checking bench around the model | at most 0 |  | checks |  |  |  | not measured |
-| outputs left unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
-| detailed-route violations | at most 0 |  | violations |  |  |  | not measured |
-| worst setup slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| trimmed output, box method, -40 to 105 C | at most 50 | 11.77 | ppm/C | fast_hot | 2.056 | 11.77 | met on the schematic (stretch) |
+| 20 MHz output ripple, every output | at most 2 | 0.08031 | % p-p | fast_hot vout=1.0 | 0.04834 | 0.08031 | met on the schematic |
+| power-down release to within 1% of final, every output | at most 20 | 10.57 | us | slow_cold vout=1.0 | 4.667 | 10.57 | met on the schematic |
+| AVDD current in power-down with the clock stopped | at most 1 | 0.01044 | uA | fast_hot | 0.001271 | 0.01044 | met on the schematic |
+| AVDD current with the outputs loaded | at most 200 | 111.1 | uA | tt | 111.1 | 111.1 | met on the schematic |
+| current loop, both ends of the trim range | at least 55 | 68.66 | deg | fast_hot code=0 | 68.66 | 83.35 | met on the schematic |
+| every output after a supply ramp, code 64 | at least 7.5, at most 12.5 | 8.9551 | uA | fast_hot | 8.9551 | 10.275 | met on the schematic |
+| every output at code 64 | at least 9.5, at most 10.5 | 10.249 | uA | tt | 10.249 | 10.249 | met on the schematic |
+| every output at code 64 | at least 7.5, at most 12.5 | 11.742 | uA | slow_cold | 8.9258 | 11.742 | met on the schematic |
+| self-checking bench around the model | at most 0 | 0 | checks | tt | 0 | 0 | met |
+| outputs left unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| detailed-route violations | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| worst setup slack, slow corner, 5% derate | at least 0 | 32.875 | ns | tt | 32.875 | 32.875 | met |
+| worst hold slack, slow corner, 5% derate | at least 0 | 0.4293 | ns | tt | 0.4293 | 0.4293 | met |
+| worst setup slack, fast corner, 5% derate | at least 0 | 34.152 | ns | tt | 34.152 | 34.152 | met |
+| worst hold slack, fast corner, 5% derate | at least 0 | 0.1858 | ns | tt | 0.1858 | 0.1858 | met |
+| trimmed output, box method, -40 to 105 C | at most 50 | 32.99 | ppm/C | fast_hot | 9.65 | 32.99 | met on the schematic (stretch) |
 | difference of two outputs | at most 0.3 | 0.22979 | % | tt, sigma of 30 samples | 0.22979 | 0.22979 | met on the schematic (stretch) |
-| every output, PD_N high, supplies up, clock not yet running | at most 0.1 | 0.048704 | uA | slow_cold | 0.00047241 | 0.048704 | met on the schematic |
-| every output 25 us after a late clock starts, code 64 | at least 7.5, at most 12.5 | 11.539 | uA | slow_cold | 8.5485 | 11.539 | met on the schematic |
-| output 0 at 40, 45, 55 and 60% CLK duty against 50%, trimmed code | at least -0.4, at most 0.4 | -0.02895 | % | slow_cold | -0.02895 | 0.01198 | met on the schematic |
-| every output, 100 mV p-p of AVDD ripple from 10 kHz to 20 MHz | at most 2 | 1.3267 | % p-p | slow_cold | 0.4898 | 1.3267 | met on the schematic |
+| every output, PD_N high, supplies up, clock not yet running | at most 0.1 | 0.053698 | uA | slow_cold | 0.0004956 | 0.053698 | met on the schematic |
+| every output 25 us after a late clock starts, code 64 | at least 7.5, at most 12.5 | 8.9568 | uA | fast_hot | 8.9568 | 10.388 | met on the schematic |
+| output 0 at 40, 45, 55 and 60% CLK duty against 50%, trimmed code | at least -0.4, at most 0.4 | -0.04337 | % | slow_cold | -0.04337 | 0.008805 | met on the schematic |
+| every output, 100 mV p-p of AVDD ripple from 10 kHz to 20 MHz | at most 2 | 1.3423 | % p-p | slow_cold | 0.4961 | 1.3423 | met on the schematic |
 | StrongARM input-referred offset at the extreme corners | at most 1 | 0.70224 | mV | fast_hot, sigma of 30 samples | 0.4396 | 0.70224 | met on the schematic |
 
-The trim bench still runs the search on the transistors in one transient, with waits of 3 to 7 us between decisions, and stands in for the model's search until the model exists. The searched codes were 63 at tt, 31 at slow_cold and 104 at fast_hot, and 60 to 65 over the ten mismatch samples. Code 64 gives 10.02 uA at tt. The drift with the searched code held stays within -0.43 to +0.07% at every corner. The duty row moves output 0 by at most 0.03% between 40 and 60% CLK duty, because every transfer is timed by a CLK rising edge. All clocked runs that are held to 1% step at 0.25 ns. signoff/pending lists every row and part that is not met or not built, with its reason.
+The trimmed rows apply the code that the model's search picks to the transistors. At each corner and mismatch sample the trim bench fits the model from runs of that sample's own core (the array's steps by AC analysis of the extracted array, the comparator's offset in the core, the loop's settling, and the gain from one settled clocked run at the code nearest the target), searches on the model in Icarus, and runs the core at the picked code. The picked codes were 58 at tt, 28 at slow_cold and 94 at fast_hot, and the search ended on the model's best code at every corner. Every clocked figure is the mean of a microsecond that agrees with the microsecond before within 0.02%. The drift and duty rows come from one bench that takes its code from the same fit at 27 C and 1.8 V. signoff/pending lists every part of the specification that is not built yet, with its reason.
 
-In the same run `signoff run signoff/etamir_scres.toml` ended SIGNOFF PASS: DRC clean, LVS match, the half unit 0.505 to 0.507 of bit 0 at tt, slow_cold and fast_hot, and a block area of 13,659 um^2. The layout fault planted in tests/faults/ is caught there, and the circuit fault (the Miller branch on the wrong node) is caught by the phase margin row.
+In the same run `signoff run signoff/etamir_scres.toml` ended SIGNOFF PASS: DRC clean, LVS match, the half unit 0.499 to 0.500 of the LSB and every step of code 0.925 to 1.045 mean LSBs at tt, slow_cold and fast_hot, and a block area of 11,349 um^2. The layout fault planted in tests/faults/ (the idle dummy cell's gate on HALF) is caught there by the half-unit row, the circuit fault (the Miller branch on the wrong node) by the phase margin row, and the logic fault by the logic bench.
 
-The whole `.ci/run` took 47.8 minutes and 303 CPU minutes on 8 cores, against a target of 150 CPU minutes and 30 minutes, so on a machine with two cores it would not finish inside CI's 120 minutes. Most of it is the thirteen trim searches and the searches in the drift and duty benches, about 50 us of clocked core each.
+The whole `.ci/run` took 25.9 minutes and 171 CPU minutes (10,152 s of user and 134 s of system time) on 8 cores. That is over the 100 CPU minutes that a 2-core machine needs to stay well inside CI's 120 minutes. doc/design_notes.rst (section 4) gives the split by bench.
 
-The trim logic rtl/etamir_trim.sv is a successive-approximation search in SystemVerilog: TRIM_START through a two-stage synchroniser, the first decision 1024 CLK cycles after the start and one every 512 cycles after it, one comparator strobe per bit, the half unit out during the search and in after it, and TRIM_WORD applied while TRIM_START is low. model/etamir.sv is the real-number model of the macro around it. The logic bench (benches/logic.tcl) checks the search on the model, including the power-up cases, stuck comparators and an aborted search, and the flow bench (benches/flow.tcl) takes the logic through the stock OpenROAD flow on sky130hd. At the time of writing the trimmed rows still come from the transistor search, and the trim on the fitted model is the review bench trim_model (doc/design_notes.rst, section 2.6).
+The trim logic rtl/etamir_trim.sv is a successive-approximation search in SystemVerilog: TRIM_START through a two-stage synchroniser, the first decision 1024 CLK cycles after the start and one every 512 cycles after it, one comparator strobe per bit, the half unit out during the search and in after it, and TRIM_WORD applied while TRIM_START is low. model/etamir.sv is the real-number model of the macro around it. The logic bench (benches/logic.tcl) checks the search on the model, including the power-up cases, stuck comparators and an aborted search, and the flow bench (benches/flow.tcl) takes the logic through the stock OpenROAD flow on sky130hd.The logic bench's corner parameter sets are typed in from the trim bench's fits of commit 15decb3.
 
 ## 3 Use
 
