@@ -30,7 +30,7 @@ proc width_for {duty} {
 proc outputs_at {name conditions settings} {
     global folder netlist scale code
     set found [core::settled_outputs $folder $name $conditions $netlist \
-        [dict merge [list word $code half 1] $settings] $fit::length "" "" {} $scale]
+        [dict merge [list word $code half 1] $settings] $core::length "" "" {} $scale]
     return [lmap out {0 1 2 3} {dict get $found iout${out}_ua}]
 }
 

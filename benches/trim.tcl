@@ -20,7 +20,7 @@ if {[catch {
     set code [dict get $search code]
 
     # picked code on the transistors, started with the fit's own ratio
-    set trimmed [fit::clocked $folder trimmed $header $netlist $code $fit::length \
+    set trimmed [fit::clocked $folder trimmed $header $netlist $code $core::length \
         [dict get $fit scale]]
     set iout [dict get $trimmed iout0_ua]
     set modelled [dict get $search iout_ua]

@@ -131,6 +131,16 @@ proc averaged::low_point {average cb cs} {
     return [expr {2.0 * $average * $cb / (2.0 * $cb + $cs)}]
 }
 
+# Whether node lies inside one of the instances named in free, under prefix
+proc averaged::inside {node prefix free} {
+    foreach instance $free {
+        if {[string match -nocase "${prefix}${instance}.*" $node]} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # Turns the node voltages that ngspice prints after "print all" into .ic
 # lines for the nodes under prefix. Nodes inside the instances named in
 # free (the array and the averaged resistor) are left to the initial
@@ -143,13 +153,7 @@ proc averaged::initial_conditions {text prefix {free {xsc xavg}} {fixed {}}} {
         if {![regexp "^\\s*(${escaped}\[^\\s=#\]+)\\s*=\\s*(\\S+)\\s*\$" $line -> node value]} {
             continue
         }
-        set inside 0
-        foreach instance $free {
-            if {[string match -nocase "${prefix}${instance}.*" $node]} {
-                set inside 1
-            }
-        }
-        if {$inside} {
+        if {[averaged::inside $node $prefix $free]} {
             continue
         }
         if {![string is double -strict $value]} {
@@ -182,13 +186,7 @@ proc averaged::node_names {text prefix free} {
         if {![regexp "^\\s*(${escaped}\[^\\s=#\]+)\\s*=" $line -> node]} {
             continue
         }
-        set inside 0
-        foreach instance $free {
-            if {[string match -nocase "${prefix}${instance}.*" $node]} {
-                set inside 1
-            }
-        }
-        if {!$inside} {
+        if {![averaged::inside $node $prefix $free]} {
             lappend names $node
         }
     }

@@ -14,12 +14,6 @@ namespace eval fit {}
 set fit::vref   0.5
 set fit::rtrim  50e3
 
-# The run at the picked code starts with the fit's ratio of clocked to
-# averaged output, which was taken at code 64. At slow_cold the picked code
-# 30 read 0.2% off that ratio, and a 5 us run ended unsettled, so every run
-# of the fit is as long as the others.
-set fit::length $core::length
-
 # ----------------------------------------------------------------------------
 # Array and filter parts
 # ----------------------------------------------------------------------------
@@ -30,7 +24,7 @@ set fit::length $core::length
 # in Cs. CB and the comparator's filter parts are measured beside it. The
 # array stands alone here, so in a mismatch sample its MIM draws differ
 # from the core's. The gain, fitted on the core itself, takes up the
-# difference at code 64, and the steps per bit move by a fraction of a
+# difference at the gain run's code, and the steps per bit move by a fraction of a
 # unit's 0.3% sigma.
 proc fit::array_deck {includes cbLine vdd dvdd} {
     set cb [join [lreplace [regexp -all -inline {\S+} $cbLine] 1 2 CBT 0]]
@@ -147,8 +141,7 @@ proc fit::array {folder includes vdd dvdd} {
 # ----------------------------------------------------------------------------
 # The core powered with its clock stopped, IOUT0 fed through the 50 kOhm
 # trim resistor with its 2 pF of pin, and the comparator strobed once a
-# trial. With the clock stopped the tree's leakage, or in some mismatch
-# samples the tree itself (17 uA in one), shifts the pin far from the
+# trial. With the clock stopped the tree's leakage shifts the pin from the
 # source, so a first trial measures that shift and the bisection is
 # centred where the pin sits at VREF. The offset is taken between the
 # pins, IOUT0 against VREF, just before the strobe. Eight trials over

@@ -169,11 +169,12 @@ $control
 # phases, about 4 ns at tt, so that the first period has its normal length.
 set loop::first_edge 46n
 
-# .ic lines for a clocked start. The operating point of the core with the
-# averaged resistor of the given length joined at node A gives the gate
-# line, the bias and every other node (name_up.log holds it). Node A and CB take the sawtooth's low
-# point, and the array's own nodes are left to the initial operating point,
-# which puts the joined bank at node A and the grounded one at zero. parts
+# .ic lines for a clocked start, from the core with the averaged resistor
+# of the given length joined at node A. Its operating point names the nodes,
+# and a short run with the clock generator held at power-down gives their
+# values. Node A and CB take the sawtooth's low point, and the array's own
+# nodes are left to the initial operating point, which puts the joined bank
+# at node A and the grounded one at zero. parts
 # holds cs and cb at the run's code. includes brings in the models and
 # cells, parameters is the fixture's .param line.
 proc loop::settled_start {folder name includes coreFile parameters fixture length parts {probe ""}} {
