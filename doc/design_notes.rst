@@ -336,6 +336,8 @@ The cost of the core was measured with the main bench at tt (an averaged operati
 
 The steps of code lie between 0.925 and 1.045 mean LSBs at every corner and crossing, the half unit reads 0.499 to 0.500 LSB, and the array measures 339.3 by 33.5 um (11,349 um^2).
 
+**Planted array fault.** The patch tests/faults/bit3_cell_gate_on_vss.patch ties the series gate of the first bit 3 cell in bank A to VSS instead of CODE3, in the generator and the schematic alike. DRC and LVS still pass, and the cell's four units never join PA. The ``code_step`` row catches it. On a copy of commit 1bce71b with the patch applied, the ``bits`` bench at tt reads -1.069 LSB for the step from code 7 to 8 (0.967 LSB without the patch), -1.081 LSB from 23 to 24 and 3.0 LSB for each carry into bit 4. In the ``signoff run signoff/etamir_scres.toml`` of that commit the faults check read the worst step as -1.099 LSB at fast_hot.
+
 6.3 Clock generator
 -------------------
 
