@@ -25,18 +25,23 @@ proc width_for {duty} {
     return [format %.4gn [expr {$duty * 50.0 - 1.0}]]
 }
 
-# Every output at the held code, outputs 0 and 1 at low and 2 and 3 at
-# high. Clocked starts take the fit's ratio of clocked to averaged output.
-proc outputs_at {name conditions settings} {
-    global folder netlist scale code
+# Every output at the held code. The ratio of clocked to averaged output
+# moves by about 0.5% over temperature, so a clocked start takes the ratio
+# of the last run at its temperature, and the fit's before the first.
+proc outputs_at {name temp conditions settings} {
+    global folder netlist scale scales code
+    set temp [expr {double($temp)}]
+    set used [expr {[dict exists $scales $temp] ? [dict get $scales $temp] : $scale}]
     set found [core::settled_outputs $folder $name $conditions $netlist \
-        [dict merge [list word $code half 1] $settings] $core::length "" "" {} $scale]
+        [dict merge [list word $code half 1] $settings] $core::length "" "" {} $used]
+    dict set scales $temp [expr {$used * [dict get $found iout0_ua] / [core::averaged_ua $folder $name]}]
     return [lmap out {0 1 2 3} {dict get $found iout${out}_ua}]
 }
 
+# outputs 0 and 1 at low, 2 and 3 at high
 proc held_at {temp avdd low high} {
     set name [string map {- m . p} "run_${temp}_${avdd}_${low}_${high}"]
-    return [outputs_at $name [conditions $temp $avdd] [list vo0 $low vo1 $low vo $high]]
+    return [outputs_at $name $temp [conditions $temp $avdd] [list vo0 $low vo1 $low vo $high]]
 }
 
 # One fit at 27 C and 1.8 V serves both the drift and the duty runs, as a
@@ -45,6 +50,7 @@ if {[catch {
     set fit [fit::trim $folder [conditions 27 1.8] $netlist 1.8 1.8]
     set code [dict get $fit search code]
     set scale [dict get $fit scale]
+    set scales [dict create]
 
     # drift over supply, temperature and output voltage
     set reference [held_at 27 1.8 0.5 0.5]
@@ -67,11 +73,11 @@ if {[catch {
     if {$env(SIGNOFF_TEMP) == 27 && $env(SIGNOFF_VDD) == 1.8 && $env(SIGNOFF_DVDD) == 1.8} {
         set centre [lindex $reference 0]
     } else {
-        set centre [lindex [outputs_at duty_50 $header {}] 0]
+        set centre [lindex [outputs_at duty_50 $env(SIGNOFF_TEMP) $header {}] 0]
     }
     set shifts {}
     foreach duty {0.4 0.45 0.55 0.6} {
-        set value [lindex [outputs_at duty_[expr {round($duty * 100)}] $header \
+        set value [lindex [outputs_at duty_[expr {round($duty * 100)}] $env(SIGNOFF_TEMP) $header \
             [list width [width_for $duty]]] 0]
         lappend shifts [expr {100.0 * ($value - $centre) / $centre}]
     }

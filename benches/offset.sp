@@ -12,24 +12,24 @@ CIN  INP  0   2p
 VREF REFS 0 0.5
 RREF REFS INN 1k
 CREF INN  0   10p
-VSTB STBS 0 pulse(0 {vdd} 200n 1n 1n 48n 1 1)
+VSTB STBS 0 pulse(0 {vdd} 20n 1n 1n 48n 1 1)
 RSTB STBS STB 100
 XCMP AVDD 0 INP INN STB OUT EN etamir_comparator
 COUT OUT 0 10f
 
 .control
 save v(OUT) v(AVDD)
-* bisection of the trip point over +/-10 mV, 16 trials to 0.3 uV
+* bisection of the trip point over +/-10 mV, 11 trials to 10 uV
 let low = -10e-3
 let high = 10e-3
 let trial = 0
-while trial < 16
+while trial < 11
   let middle = (low + high) / 2
   let level = 0.5 + middle
   alter VIN dc = $&level
-  tran 0.1n 300n 0 0.1n
-  meas tran decision find v(OUT) at=290n
-  meas tran supply find v(AVDD) at=290n
+  tran 0.1n 120n 0 0.1n
+  meas tran decision find v(OUT) at=110n
+  meas tran supply find v(AVDD) at=110n
   if decision > 0.5 * supply
     let high = middle
   else

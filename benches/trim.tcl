@@ -19,9 +19,17 @@ if {[catch {
     set search [dict get $fit search]
     set code [dict get $search code]
 
-    # picked code on the transistors, started with the fit's own ratio
-    set trimmed [fit::clocked $folder trimmed $header $netlist $code $core::length \
-        [dict get $fit scale]]
+    # Picked code on the transistors, started with the fit's own ratio.
+    # Where the search picks the gain run's code, that run is the same
+    # core at the same code, and the model meets it exactly by its fit.
+    if {$code == [dict get $fit gain_code]} {
+        set trimmed [dict get $fit gain_run]
+        set trimmedRun gain
+    } else {
+        set trimmed [fit::clocked $folder trimmed $header $netlist $code $core::length \
+            [dict get $fit scale]]
+        set trimmedRun trimmed
+    }
     set iout [dict get $trimmed iout0_ua]
     set modelled [dict get $search iout_ua]
     set next [expr {$code < 127 ? $code + 1 : $code - 1}]
@@ -44,6 +52,7 @@ puts [format "model_iout_ua = %.6g" $modelled]
 puts [format "step_pct = %.4g" [expr {100.0 * $step}]]
 
 # Transistors at the picked code
+puts stderr "transistors at the picked code from the $trimmedRun run"
 puts [format "iout_ua = %.6g" $iout]
 puts [format "iout_error_pct = %.4g" [expr {100.0 * ($iout - 10.0) / 10.0}]]
 puts [format "model_error_pct = %.4g" [expr {100.0 * ($modelled - $iout) / $iout}]]

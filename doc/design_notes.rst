@@ -364,12 +364,29 @@ The handover now moves 0.018 to 0.027 ns over temperature and AVDD and the groun
 
 **Clocked-to-averaged ratio.** On the linear array the settled clocked output at tt, code 64, reads 2.9% above the averaged operating point (10.245 against 10.032 uA from a start already divided by 1.008), so clocked starts divide the averaged resistor by 1.029 unless the fit has measured its own ratio. At slow_cold the loop removes only a factor of about 1.5 of the start's error each microsecond, and a run at code 30 read 0.023% between its last two microseconds at 8 us, so the longest run is 10 us.
 
-**Model slope across the code range.** With the gain fitted at code 64, the trim bench at slow_cold picked code 26, where the transistors read 9.917 uA (-0.84%) and the model 9.980 uA, 0.64% apart against the 0.5% of the specification (commit 2cad793). At tt (code 58) and fast_hot (code 95) the model read +0.09% and -0.31% from the transistors. Over those 38 codes the transistors behave as if the array's fixed part were about 78 fF smaller than its AC value, and the cause was not found. The gain run is now made at the code whose model current, at the assumed clocked-to-averaged ratio, lies nearest 10 uA. The same three corners then picked codes 58, 28 and 94 (gain runs at 58, 26 and 98), with output 0 at +0.06%, +0.13% and +0.004% and the model at -0.0003%, -0.04% and -0.14% from the transistors, and the search ended on the best code at each (commit 15decb3). The picked code's run starts with the fit's own ratio, so it is a separate check of settling even where it lands on the gain run's code.
+**Model slope across the code range.** With the gain fitted at code 64, the trim bench at slow_cold picked code 26, where the transistors read 9.917 uA (-0.84%) and the model 9.980 uA, 0.64% apart against the 0.5% of the specification (commit 2cad793). At tt (code 58) and fast_hot (code 95) the model read +0.09% and -0.31% from the transistors. Over those 38 codes the transistors behave as if the array's fixed part were about 78 fF smaller than its AC value, and the cause was not found. The gain run is now made at the code whose model current, at the assumed clocked-to-averaged ratio, lies nearest 10 uA. The same three corners then picked codes 58, 28 and 94 (gain runs at 58, 26 and 98), with output 0 at +0.06%, +0.13% and +0.004% and the model at -0.0003%, -0.04% and -0.14% from the transistors, and the search ended on the best code at each (commit 15decb3). Where the search lands on the gain run's code, that run stands for the picked code's run, and the model then meets the transistors by construction (section 6.5).
 
-**Checkpoints.** Every settled clocked run checks its four outputs at 4 us and each whole microsecond after, and ends at the first checkpoint where the means of the two microseconds before it agree within 0.02%. The stops watch a ramp node, because a stop on time adds a breakpoint that moved the 5 to 6 us mean of the tt main run by 0.037%. ngspice applies the ``.ic`` lines of the clocked start again at each resume, which moved that mean by 0.012% at tt and not at all at fast_hot.
+**Checkpoints.** Every settled clocked run checks its four outputs at 3 us (4 us in the whole run on commit 44a9196) and each whole microsecond after, and ends at the first checkpoint where the means of the two microseconds before it agree within 0.02%. The stops watch a ramp node, because a stop on time adds a breakpoint that moved the 5 to 6 us mean of the tt main run by 0.037%. ngspice applies the ``.ic`` lines of the clocked start again at each resume, which moved that mean by 0.012% at tt and not at all at fast_hot.
 
 **Clock generator half on at the averaged point.** The whole run on commit acde4a7 lost mismatch sample 4 at tt. Its averaged operating point left bank B's series phase at 0.68 V beside both grounding phases high, a DC path from node A through bank B that ran the tree at 27 uA, so the gain run started 18% high and was still unsettled at 10 us. With the clock stopped the same state held IOUT0 at 1.37 V in the offset deck, so the bisection around a 0.5 V source never crossed the trip point. The short run now holds only the clock generator's own nodes at their power-down values and lets its initial operating point solve every other node, and the offset bisection is centred where the pin sits at VREF after a first trial measures the pin's shift.
 
 **Step too coarse at ff and -40 C.** In the same run the drift bench at fast_hot lost its condition at -40 C and 1.98 V: the microsecond means of output 0 wandered by about 0.1% (10.006 to 10.017 uA) up to 10 us, with or without the checkpoints' resumes. The same deck at 0.125 ns settled to seven digits at 9.9450 uA by 4 us, 0.65% below the 0.25 ns figure. A run left unsettled at 0.25 ns is therefore run once more at 0.125 ns before it is refused. At 105 C the two steps differed by 0.07% (main deck at fast_hot, 8.9263 against 8.9329 uA).
 
 **Comparator offset.** Each bisection trial of the offset in the core costs an operating point of the whole core, more than its 260 ns of transient, so a strobe 160 ns earlier saved only 7% while eight trials over +/-2.5 mV instead of ten over +/-10 mV saved 24% at the same 20 uV bracket (offset deck at tt, 34.6 and 26.4 CPU seconds, both 11.2 uV).
+
+6.5 Start-up benches, step accuracy and cost
+--------------------------------------------
+
+**Start-up runs at 1 ns.** The start and late-clock decks stepped at 1 ns, which the notes above judged close enough for rows that span 7.5 to 12.5 uA. A 30 us start run at slow_cold with output 0's microsecond means printed showed the output wandering between 7.4 and 10.6 uA from 15 to 30 us, so the 28 to 30 us window that gave 9.76 uA in the whole run on commit 44a9196 could as well have read below the row's 7.5 uA. The same deck at 0.25 ns settled at 11.742 uA by 27 us, the main bench's figure at slow_cold to five digits. Both decks now step at 0.25 ns and end at the first whole microsecond, from 6 us after the ramp or the late clock, where the last two microsecond means of every output agree within 0.02%, and a run still unsettled at 40 or 60 us prints no figure. The late-clock row is taken on the settled output instead of 25 us after the clock. At fast_hot the two decks read 8.926 uA (``signoff sim`` of start and start_late at slow_cold and fast_hot, working tree of commit 0909382).
+
+**Accuracy of the 0.25 ns step.** Clocked decks of the whole run on commit 44a9196 were rerun over 10 us from the same clocked start with other steps (trapezoidal, KLU). At tt, 27 C and 1.8 V (code 58, the trim fixture) the 0.25 ns run settled at 10.0046 uA and the 0.1 ns run at 10.0306 uA, 0.26% higher, and 0.05 ns agreed with 0.1 ns within 0.02% at 5 us. At ss, -40 C and 1.62 V (code 28) the 0.25 ns means drifted between 10.031 and 10.033 uA against 10.024 uA at 0.1 ns, and at ff, -40 C and 1.98 V (code 94) they wandered between 10.006 and 10.019 uA against 9.9649 uA at 0.1 ns, which the rerun at 0.125 ns catches only when the wander exceeds the settling check. Every clocked figure therefore carries a step error of up to about 0.5% of its own, which is not separated from the margins of the trimmed (1%) and drift (1.5%) rows. Gear integration at 0.25 ns read within 0.07% of 0.1 ns at tt, and trapezoidal steps of 0.5 ns with trtol = 20 read within 0.06% at tt but 1.0% high at ff and -40 C. Neither costs less per simulated microsecond, because their step control took as many time points, so 0.25 ns stays.
+
+**Cost.** The whole run on commit 44a9196 took 171 CPU minutes against 100. The following measures were taken.
+
+- Every settled clocked run checks first at 3 us instead of 4 us. At tt the gain run's microsecond means from its clocked start read 10.00479, 10.00459 and 10.00456 uA, so the 3 us check already holds.
+- The wake run ends at the first whole microsecond from 9 us where every output has stayed within 0.5% of its mean over the last 4 us and its last two microsecond means agree within 0.02%. It ended at 13 us at tt and 18 us at slow_cold instead of 20 us, with the wake-up at 6.73 and 10.54 us (6.78 and 10.57 us in the 20 us runs).
+- Where the search picks the gain run's code, the trim bench takes the transistors' figure from that run instead of running the same core again. The model then meets the transistors exactly at that code, because its gain was fitted there.
+- The drift bench starts each run with the clocked-to-averaged ratio of the last run at its temperature. With the fit's ratio from 27 C every run at -40 and 105 C after the first at that temperature took 5 us at tt.
+- The offset in the fit takes six bisection trials instead of eight, which brackets the trip point within 40 uV.
+
+The start-up decks at 0.25 ns cost more than at 1 ns (262 and 326 CPU seconds at slow_cold against about 220 and 280).

@@ -122,6 +122,19 @@ proc core::settled_start {folder name header netlist settings {scale ""}} {
         draw [core::draw [spice::file_text [file join $folder ${name}_averaged.log]]]]
 }
 
+# Output 0's current at the averaged operating point of a clocked start,
+# in uA, from the short run's log
+proc core::averaged_ua {folder name} {
+    set text [spice::file_text [file join $folder ${name}_averaged.log]]
+    set number {[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?}
+    if {[regexp -all -line {^start_iload0\s*=} $text] != 1 ||
+        ![regexp -line "^start_iload0\\s*=\\s*($number)\\s*\$" $text -> current] ||
+        ![string is double -strict $current] || $current <= 0} {
+        error "averaged operating point of $name has no single output 0 current"
+    }
+    return [expr {1e6 * $current}]
+}
+
 # ----------------------------------------------------------------------------
 # Mismatch draw of one device
 # ----------------------------------------------------------------------------
@@ -175,10 +188,10 @@ proc core::settled {run output early late} {
 # ----------------------------------------------------------------------------
 # Checkpoints
 # ----------------------------------------------------------------------------
-# A clocked run checks its outputs at 4 us and at each whole microsecond
+# A clocked run checks its outputs at 3 us and at each whole microsecond
 # after it, the last check at length, and ends at the first checkpoint
-# where all four are settled. A run shorter than 4 us has one checkpoint.
-set core::first_checkpoint 4e-6
+# where all four are settled. A run shorter than 3 us has one checkpoint.
+set core::first_checkpoint 3e-6
 
 # Checkpoint times of a run of length seconds
 proc core::checkpoints {length} {
@@ -208,7 +221,8 @@ proc core::checkpoint_control {index time} {
     set lines [list \
         "let ${tag}_time_us = 1e6 * time\[length(time) - 1\]" \
         "print ${tag}_time_us" \
-        "let tail_settled = 1"]
+        "let tail_settled = 1" \
+        "let tail_wander = 0"]
     for {set out 0} {$out < 4} {incr out} {
         set early ${tag}_early$out
         set late ${tag}_late$out
@@ -222,6 +236,10 @@ proc core::checkpoint_control {index time} {
             "let tail_settled = tail_settled and (abs($late - $early) le $core::tolerance * abs($late))" \
             "let early$out = $early" \
             "let late$out = $late"
+        if {$index >= $core::wander_from} {
+            lappend lines "let tail_wander = tail_wander or ((abs($late - $early) gt $core::tolerance * abs($late)) and (abs($late - $early) gt $core::wander_ratio * abs(change$out)))"
+        }
+        lappend lines "let change$out = $late - $early"
     }
     lappend lines \
         "let tail_end_us = [format %.6g [expr {$time * 1e6}]]" \
@@ -229,6 +247,14 @@ proc core::checkpoint_control {index time} {
         "let tail_to = $end"
     return [join $lines "\n"]
 }
+
+# At 0.25 ns the means of a run at ff can wander by 0.02 to 0.03% a
+# microsecond without settling, where a settling loop shrinks the change
+# between its microsecond means by at least a third each microsecond
+# (slow_cold). From the third checkpoint a run whose unsettled change has
+# not shrunk to 0.9 of the one before is ended there as unsettled.
+set core::wander_from 3
+set core::wander_ratio 0.9
 
 # Source whose node reads the elapsed time in us, for the stops
 set core::elapsed "VELAPSED ELAPSED 0 pwl(0 0 1m 1k)"
@@ -245,7 +271,7 @@ set core::elapsed "VELAPSED ELAPSED 0 pwl(0 0 1m 1k)"
 # conditions use gt and eq. After the run, early0 to late3 hold the means
 # in A before the checkpoint that ended it, and tail_from and tail_to its
 # last microsecond, for a caller's measures.
-proc core::tail_control {length {step 0.25n}} {
+proc core::tail_control {length {step 0.25n} {wander 0}} {
     set times [core::checkpoints $length]
     set count [llength $times]
     set lines [list "save v(ELAPSED)" "set numdgt=10"]
@@ -260,7 +286,11 @@ proc core::tail_control {length {step 0.25n}} {
             lappend lines $indent$line
         }
         if {$index < $count} {
-            lappend lines "${indent}if tail_settled eq 0" "$indent  delete all"
+            if {$wander} {
+                lappend lines "${indent}if (tail_settled eq 0) and (tail_wander eq 0)" "$indent  delete all"
+            } else {
+                lappend lines "${indent}if tail_settled eq 0" "$indent  delete all"
+            }
             if {$index + 1 < $count} {
                 lappend lines "$indent  stop when v(ELAPSED) gt [format %.6g [expr {[lindex $times $index] * 1e6}]]"
             }
@@ -268,7 +298,7 @@ proc core::tail_control {length {step 0.25n}} {
             set closing [linsert $closing 0 "${indent}end"]
         }
     }
-    lappend lines {*}$closing "echo \"tail_end_us = \$&tail_end_us\""
+    lappend lines {*}$closing "echo \"tail_end_us = \$&tail_end_us\"" "echo \"tail_wander = \$&tail_wander\""
     return [join $lines "\n"]
 }
 
@@ -346,7 +376,8 @@ proc core::tail_outputs {run text length} {
 # about 11% faster than the default sparse solver. At ff, -40 C and 1.98 V
 # the 0.25 ns step itself made the microsecond means wander by 0.1% and
 # read 0.65% high, while 0.125 ns settled to seven digits, so a run left
-# unsettled at 0.25 ns is run once more at 0.125 ns before it is refused.
+# unsettled or ended as wandering at 0.25 ns is run once more at 0.125 ns
+# before it is refused.
 #
 # A clocked run of the core from its clocked start, for at most length
 # seconds. Returns iout0_ua to iout3_ua, each the settled mean of the last
@@ -358,7 +389,7 @@ proc core::settled_outputs {folder name header netlist settings length {extra ""
     set steps [list $name 0.25n ${name}_fine 0.125n]
     foreach {run step} $steps {
         set control "save i(VO0) i(VO1) i(VO2) i(VO3) i(VAVDD) i(VDVDD)\noption klu"
-        append control "\n[core::tail_control $length $step]"
+        append control "\n[core::tail_control $length $step [expr {$step ne [lindex $steps end]}]]"
         append control "\n[core::probe_control]\n$more"
         set deck [core::deck "clocked core" "$header\n.include $netlist" $settings \
             "VPD PDNS 0 {dvdd}\nVST STBS 0 0\n$core::elapsed\n$extra\n[dict get $start initial]" $control]

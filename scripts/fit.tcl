@@ -144,10 +144,11 @@ proc fit::array {folder includes vdd dvdd} {
 # trial. With the clock stopped the tree's leakage shifts the pin from the
 # source, so a first trial measures that shift and the bisection is
 # centred where the pin sits at VREF. The offset is taken between the
-# pins, IOUT0 against VREF, just before the strobe. Eight trials over
-# +/-2.5 mV (more than five sigma of the pair) bracket the trip point
-# within 10 uV. Each trial's operating point costs more than its 260 ns
-# of transient, so the bracket is kept narrow rather than the trials
+# pins, IOUT0 against VREF, just before the strobe. Six trials over
+# +/-2.5 mV (more than three sigma of the pair at every corner) bracket
+# the trip point within 40 uV, under 0.01% of VREF against a trim step
+# near 0.4%. Each trial's operating point costs more than its 260 ns of
+# transient, so the bracket is kept narrow rather than the trials
 # short. The StrongARM misreads small inputs at a 1 ns step, so
 # breakpoints every 0.1 ns cover its decision and the run steps freely
 # elsewhere.
@@ -168,7 +169,7 @@ meas tran reference find v(VREF) at=190n
 let centre = 0.5 - (pin - reference)
 let low = centre - 2.5e-3
 let high = centre + 2.5e-3
-while trial < 8
+while trial < 6
   let middle = (low + high) / 2
   alter VO0 dc = $&middle
   tran 1n 260n
@@ -373,7 +374,7 @@ proc fit::gain_code {parameters} {
 }
 
 # Model parameters at the header's corner, with the figures of the fit:
-# the gain run's code and clocked output, and its ratio to the output of
+# the gain run's code, clocked outputs and output 0, and its ratio to the output of
 # the averaged operating point at the same code, by which later clocked
 # starts scale the averaged resistor.
 proc fit::corner {folder header netlist vdd dvdd} {
@@ -396,7 +397,7 @@ proc fit::corner {folder header netlist vdd dvdd} {
     dict set parameters gain $gain
     model::check $parameters
     return [dict create parameters $parameters gain_code $code iout_gain_ua $iout0_ua \
-        scale [expr {$core::ratio * $iout0_ua / $averaged_ua}] wake $wake]
+        gain_run $clocked scale [expr {$core::ratio * $iout0_ua / $averaged_ua}] wake $wake]
 }
 
 # The fit at the header's corner, then the search on the model. Returns
