@@ -271,6 +271,32 @@ Of the 69 settled clocked runs, 33 ended at the 4 us checkpoint, 22 at 5 us, 4 a
 
 The 10 kHz supply-ripple run (``make supply-slow``, the supply bench's clocked transient with 100 mV p-p on AVDD at 10 kHz, tt, outputs at 1.0 V, commit c8ac8a6) reads 0.31% p-p at IOUT0 and 0.25% at outputs 1 to 3, against the 2% of the project row. It took 40 CPU minutes, because the run holds two ripple periods of clocked core at 0.25 ns steps. The averaged sweep of the same run peaks at 0.61% near 500 kHz.
 
+The output noise is an estimate from .noise, because ngspice has no periodic noise analysis. The noise bench (``make noise``) runs the averaged loop, with a kit poly resistor of the banks' DC value in place of the switched resistor, at code 64 with every output into 0.5 V. It takes that resistor to make the thermal noise of the switched resistor, and it leaves out noise folded down from around the 20 MHz clock. The table gives the figures of ``signoff sim signoff/etamir.toml noise`` at each corner on commit 4852fc9, which were the same for all four outputs. The stand-in resistor gave 0.034 to 0.068% of the noise power, so nearly all of the estimate comes from the loop's transistors rather than from the assumption about the switched resistor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1 kHz (pA/sqrt(Hz))
+     - 10 kHz (pA/sqrt(Hz))
+     - 100 kHz (pA/sqrt(Hz))
+     - 1 kHz to 1 MHz (nA rms)
+   * - tt
+     - 10.01
+     - 7.44
+     - 9.962
+     - 8.64
+   * - slow_cold
+     - 10.69
+     - 7.839
+     - 10.88
+     - 9.004
+   * - fast_hot
+     - 9.264
+     - 6.917
+     - 8.685
+     - 7.898
+
 The review runs below were made on the first core. ``make review`` has not been run on the two-bank core as a whole. Its clkgen bench was run by block (sections 2.1 and 3), and the step bench was run once at each of its two cases: at code 0 and fast_hot the clocked core overshoots by 5.5% and settles to 2% of the step in 3.5 us, and at code 127 and slow_cold it overshoots by 0.03% and settles in 5.2 us, which agrees with the stability bench's 68 and 84 deg.
 
 Two runs with no specification row of their own cover points of the review, made with ``make review`` (``signoff sim`` of the slew and phase benches at every corner).

@@ -2,16 +2,16 @@
 # etamir_scres_png.py    Picture of the array layout for the documents
 # ============================================================================
 #
-# Run from the project root:
-#   $PYTHON_EXE layout/etamir_scres_png.py
+# Run from the project root, with the GDS and picture paths optional:
+#   $PYTHON_EXE layout/etamir_scres_png.py [GDS [PNG]]
 
 import os
 import sys
 
 import pya
 
-GDS = "build/layout/etamir_scres.gds"
-PNG = "doc/etamir_scres_layout.png"
+GDS = sys.argv[1] if len(sys.argv) > 1 else "build/layout/etamir_scres.gds"
+PNG = sys.argv[2] if len(sys.argv) > 2 else "doc/etamir_scres_layout.png"
 WIDTH = 2400
 HEIGHT = 300
 
@@ -40,3 +40,8 @@ view.set_config("text-visible", "false")
 view.zoom_fit()
 view.save_image(PNG, WIDTH, HEIGHT)
 print(f"wrote {PNG}")
+
+# size of the top cell for the datasheet
+box = view.cellview(0).layout().top_cell().dbbox()
+print(f"width_um = {box.width():.3f}")
+print(f"height_um = {box.height():.3f}")

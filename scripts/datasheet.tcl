@@ -1,22 +1,25 @@
 #!/usr/bin/env tclsh
 # ============================================================================
-# datasheet.tcl    Etamir datasheet from the last sign-off run
+# datasheet.tcl    Etamir datasheet from a whole sign-off run
 # ============================================================================
 
-namespace eval datasheet {}
+package require json
+package require csv
 
-set datasheet::root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $datasheet::root scripts waveform.tcl]
+namespace eval datasheet {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable corners {tt slow_cold fast_hot}
+    variable clock 20e6
+    variable swing 0.1
+    variable columns {Row Limit Worst Unit Where Least Greatest Status}
+    variable colours {tt "#1f5fa8" slow_cold "#2a8a3e" fast_hot "#c0392b"}
+    variable terminal "set terminal pngcairo noenhanced size 640,400 font 'sans,10'"
+}
 source [file join $datasheet::root scripts wake.tcl]
-
-set datasheet::vref    0.5
-set datasheet::clock   20e6
-set datasheet::swing   0.1
-set datasheet::target  10.0
-set datasheet::corners {tt slow_cold fast_hot}
+source [file join $datasheet::root scripts model.tcl]
 
 # ----------------------------------------------------------------------------
-# Text files
+# Sign-off outputs
 # ----------------------------------------------------------------------------
 proc datasheet::text {path} {
     if {![file readable $path]} {
@@ -28,708 +31,398 @@ proc datasheet::text {path} {
     return $text
 }
 
-proc datasheet::number? {value} {
-    return [string is double -strict $value]
+# spec/table.md as a list of rows, each a list of its cells as written
+proc datasheet::table {path} {
+    variable columns
+    set lines [split [string trim [datasheet::text $path]] "\n"]
+    if {[datasheet::cells [lindex $lines 0]] ne $columns} {
+        error "$path does not start with the columns $columns"
+    }
+    if {![regexp {^\|(\s*-+\s*\|)+$} [lindex $lines 1]]} {
+        error "$path has no rule under its header"
+    }
+    set rows {}
+    foreach line [lrange $lines 2 end] {
+        set cells [datasheet::cells $line]
+        if {[llength $cells] != [llength $columns]} {
+            error "$path has a row of [llength $cells] cells: $line"
+        }
+        lappend rows $cells
+    }
+    if {$rows eq ""} {
+        error "$path holds no row"
+    }
+    return $rows
 }
 
-# ----------------------------------------------------------------------------
-# Configuration (the subset of TOML that signoff's files use)
-# ----------------------------------------------------------------------------
-# Line without its comment, quotes respected
-proc datasheet::uncomment {line} {
-    set quoted 0
-    set length [string length $line]
-    for {set index 0} {$index < $length} {incr index} {
-        set char [string index $line $index]
-        if {$quoted && $char eq "\\"} {
-            incr index
-        } elseif {$char eq "\""} {
-            set quoted [expr {!$quoted}]
-        } elseif {!$quoted && $char eq "#"} {
-            return [string range $line 0 [expr {$index - 1}]]
-        }
+proc datasheet::cells {line} {
+    if {![regexp {^\|(.*)\|$} [string trim $line] -> inner]} {
+        error "table line is not framed by bars: $line"
     }
-    return $line
+    return [lmap cell [split $inner |] {string trim $cell}]
 }
 
-# Brackets still open at the end of a value's text
-proc datasheet::open_brackets {text} {
-    set depth 0
-    set quoted 0
-    set length [string length $text]
-    for {set index 0} {$index < $length} {incr index} {
-        set char [string index $text $index]
-        if {$quoted && $char eq "\\"} {
-            incr index
-        } elseif {$char eq "\""} {
-            set quoted [expr {!$quoted}]
-        } elseif {!$quoted && $char in {[ \{}} {
-            incr depth
-        } elseif {!$quoted && $char in {] \}}} {
-            incr depth -1
-        }
-    }
-    return $depth
-}
-
-# One value from position index of text. Returns the value (strings bare,
-# arrays as lists, inline tables as dicts) and the position after it.
-proc datasheet::parse_value {text index} {
-    set index [datasheet::skip $text $index]
-    set char [string index $text $index]
-    if {$char eq "\""} {
-        set value ""
-        incr index
-        while {[set char [string index $text $index]] ne "\""} {
-            if {$char eq ""} {
-                error "unterminated string in '$text'"
-            }
-            if {$char eq "\\"} {
-                incr index
-                set char [string map {n "\n" t "\t"} [string index $text $index]]
-            }
-            append value $char
-            incr index
-        }
-        return [list $value [expr {$index + 1}]]
-    }
-    if {$char eq "\["} {
-        set items {}
-        incr index
-        while 1 {
-            set index [datasheet::skip $text $index]
-            if {[string index $text $index] eq "\]"} {
-                return [list $items [expr {$index + 1}]]
-            }
-            lassign [datasheet::parse_value $text $index] item index
-            lappend items $item
-            set index [datasheet::skip $text $index]
-            set char [string index $text $index]
-            if {$char eq ","} {
-                incr index
-            } elseif {$char ne "\]"} {
-                error "array in '$text' lacks a comma or bracket"
-            }
-        }
-    }
-    if {$char eq "\{"} {
-        set table [dict create]
-        incr index
-        while 1 {
-            set index [datasheet::skip $text $index]
-            if {[string index $text $index] eq "\}"} {
-                return [list $table [expr {$index + 1}]]
-            }
-            if {![regexp {\A\s*([A-Za-z0-9_-]+)\s*=} [string range $text $index end] whole key]} {
-                error "inline table in '$text' has no key at [string range $text $index end]"
-            }
-            incr index [string length $whole]
-            lassign [datasheet::parse_value $text $index] item index
-            dict set table $key $item
-            set index [datasheet::skip $text $index]
-            set char [string index $text $index]
-            if {$char eq ","} {
-                incr index
-            } elseif {$char ne "\}"} {
-                error "inline table in '$text' lacks a comma or brace"
-            }
-        }
-    }
-    if {[regexp {\A(true|false|[-+]?[0-9][0-9_.eE+-]*)} [string range $text $index end] token]} {
-        set value [string map {_ {}} $token]
-        if {$value ni {true false} && ![datasheet::number? $value]} {
-            error "'$token' is not a number in '$text'"
-        }
-        return [list $value [expr {$index + [string length $token]}]]
-    }
-    error "no value at '[string range $text $index end]'"
-}
-
-proc datasheet::skip {text index} {
-    while {[string is space -strict [string index $text $index]]} {
-        incr index
-    }
-    return $index
-}
-
-# Tables of a TOML file in order, each a list of header, kind (array for
-# [[name]], table for [name], top for the keys before any header) and a
-# dict of its keys
-proc datasheet::read_toml {path} {
-    set entries [list [list "" top [dict create]]]
-    set pending ""
-    set number 0
-    foreach line [split [datasheet::text $path] "\n"] {
-        incr number
-        set line [string trim [datasheet::uncomment $line]]
-        if {$pending ne ""} {
-            append pending " " $line
-            if {[datasheet::open_brackets $pending] > 0} {
-                continue
-            }
-            set line $pending
-            set pending ""
-        }
-        if {$line eq ""} {
-            continue
-        }
-        if {[regexp {^\[\[\s*([A-Za-z0-9_.-]+)\s*\]\]$} $line -> name]} {
-            lappend entries [list $name array [dict create]]
-            continue
-        }
-        if {[regexp {^\[\s*([A-Za-z0-9_.-]+)\s*\]$} $line -> name]} {
-            lappend entries [list $name table [dict create]]
-            continue
-        }
-        if {![regexp {^([A-Za-z0-9_-]+)\s*=\s*(.*)$} $line -> key rest]} {
-            error "$path line $number is not a key and value: $line"
-        }
-        if {[datasheet::open_brackets $rest] > 0} {
-            set pending $line
-            continue
-        }
-        lassign [datasheet::parse_value $rest 0] value after
-        if {[string trim [string range $rest $after end]] ne ""} {
-            error "$path line $number has text after its value: $line"
-        }
-        set last [lindex $entries end]
-        lset entries end 2 [dict replace [lindex $last 2] $key $value]
-    }
-    if {$pending ne ""} {
-        error "$path ends inside a value"
-    }
-    return $entries
-}
-
-# A sign-off configuration with its included limits first: top keys, and
-# the lists of spec, bench, cell and corner tables
-proc datasheet::config {path} {
-    set entries [datasheet::read_toml $path]
-    set top [lindex $entries 0 2]
-    set included {}
-    if {[dict exists $top include]} {
-        set included [datasheet::read_toml [file join $datasheet::root [dict get $top include]]]
-    }
-    set result [dict create top $top spec {} bench {} cell {} corner {}]
-    foreach entry [concat $included $entries] {
-        lassign $entry header kind keys
-        if {$kind eq "array" && $header in {spec bench cell corner}} {
-            dict lappend result $header $keys
-        }
-    }
-    return $result
-}
-
-proc datasheet::lookup {tables name} {
-    foreach table $tables {
-        if {[dict get $table name] eq $name} {
-            return $table
-        }
-    }
-    error "no entry named $name"
-}
-
-# ----------------------------------------------------------------------------
-# Run outputs
-# ----------------------------------------------------------------------------
-# One CSV line, with quoted fields
-proc datasheet::csv_fields {line} {
-    set fields {}
-    set field ""
-    set quoted 0
-    set length [string length $line]
-    for {set index 0} {$index < $length} {incr index} {
-        set char [string index $line $index]
-        if {$quoted} {
-            if {$char eq "\"" && [string index $line [expr {$index + 1}]] eq "\""} {
-                append field "\""
-                incr index
-            } elseif {$char eq "\""} {
-                set quoted 0
-            } else {
-                append field $char
-            }
-        } elseif {$char eq "\""} {
-            set quoted 1
-        } elseif {$char eq ","} {
-            lappend fields $field
-            set field ""
-        } else {
-            append field $char
-        }
-    }
-    if {$quoted} {
-        error "unterminated quote in '$line'"
-    }
-    lappend fields $field
-    return $fields
-}
-
-# The run's values.csv as a list of dicts (row, where, value, unit,
-# netlist) in file order
-proc datasheet::read_values {path} {
+# spec/values.csv as a list of dicts with row, where, value, unit, netlist
+proc datasheet::values {path} {
     set lines [split [string trim [datasheet::text $path]] "\n"]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "$path does not start with the header row,where,value,unit,netlist"
     }
     set values {}
-    set number 1
     foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [datasheet::csv_fields $line]
-        if {[llength $fields] != 5} {
-            error "$path line $number has [llength $fields] fields, not 5"
-        }
+        set fields [csv::split $line]
         lassign $fields row where value unit netlist
-        if {$row eq "" || ![datasheet::number? $value]} {
-            error "$path line $number is garbled: $line"
+        if {[llength $fields] != 5 || ![string is double -strict $value]} {
+            error "$path has a garbled line: $line"
         }
         lappend values [dict create row $row where $where value $value unit $unit netlist $netlist]
     }
     return $values
 }
 
-# The run's table.md as a list of dicts, one a row
-proc datasheet::read_table {path} {
-    set columns {Row Limit Worst Unit Where Least Greatest Status}
-    set lines [split [string trim [datasheet::text $path]] "\n"]
-    set header [datasheet::table_cells [lindex $lines 0]]
-    if {$header ne $columns} {
-        error "$path has columns '$header', not '$columns'"
-    }
-    if {![regexp {^\|(\s*-+\s*\|)+$} [lindex $lines 1]]} {
-        error "$path has no separator line under its header"
-    }
-    set rows {}
-    set number 2
-    foreach line [lrange $lines 2 end] {
-        incr number
-        set cells [datasheet::table_cells $line]
-        if {[llength $cells] != [llength $columns]} {
-            error "$path line $number has [llength $cells] cells, not [llength $columns]"
+# Lines of values.csv for the given rows, in file order
+proc datasheet::values_of {values rows} {
+    set found [lmap entry $values {
+        if {[dict get $entry row] ni $rows} continue
+        set entry
+    }]
+    set names [lmap entry $found {dict get $entry row}]
+    foreach row $rows {
+        if {$row ni $names} {
+            error "values.csv holds no line of row $row"
         }
-        set row [dict create]
-        foreach column $columns cell $cells {
-            dict set row $column $cell
-        }
-        lappend rows $row
     }
-    return $rows
+    return $found
 }
 
-proc datasheet::table_cells {line} {
-    if {![regexp {^\|(.*)\|$} [string trim $line] -> inner]} {
-        error "table line is not framed by bars: $line"
+# report.json as a dict, with the keys that the datasheet quotes
+proc datasheet::report {path} {
+    set text [datasheet::text $path]
+    if {[catch {json::json2dict $text} report]} {
+        error "$path is not JSON: $report"
     }
-    set cells {}
-    foreach cell [split $inner |] {
-        lappend cells [string trim $cell]
+    foreach key {name verdict not_run figures checks} {
+        if {[catch {dict exists $report $key} present] || !$present} {
+            error "$path has no $key"
+        }
     }
-    return $cells
+    return $report
 }
 
-# signoff/pending as a dict of key to reason
-proc datasheet::read_pending {path} {
-    set pending [dict create]
+proc datasheet::figure {report name} {
+    set figures [dict get $report figures]
+    if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
+        error "report of [dict get $report name] has no figure $name"
+    }
+    return [dict get $figures $name]
+}
+
+# Text of the items of one check of a report
+proc datasheet::items {report check} {
+    if {![dict exists $report checks $check items]} {
+        error "report of [dict get $report name] has no $check check"
+    }
+    return [lmap item [dict get $report checks $check items] {dict get $item text}]
+}
+
+# Rows of a table whose status is not met
+proc datasheet::unmet {rows} {
+    return [lmap row $rows {
+        if {[regexp {^met\M} [lindex $row end]]} continue
+        set row
+    }]
+}
+
+# signoff/pending as a list of key and reason, as written
+proc datasheet::pending {path} {
+    set entries {}
     foreach line [split [datasheet::text $path] "\n"] {
         set line [string trim $line]
         if {$line eq "" || [string match "#*" $line]} {
             continue
         }
         if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
-            error "pending line has no reason: $line"
+            error "$path has a line with no reason: $line"
         }
-        dict set pending $key $reason
+        lappend entries [list $key $reason]
     }
-    return $pending
+    return $entries
 }
 
-# Reason that a configuration's row is pending, or empty
-proc datasheet::pending_reason {pending config row} {
-    dict for {key reason} $pending {
-        set parts [split $key :]
-        if {[llength $parts] == 3 && [lindex $parts 1] eq "spec"
-                && [string match [lindex $parts 0] $config]
-                && [string match [lindex $parts 2] $row]} {
-            return $reason
-        }
+# Commit of a checkout and whether its tree differs from it
+proc datasheet::revision {checkout} {
+    if {[catch {exec git -C $checkout rev-parse --short HEAD} commit]} {
+        error "$checkout is not a git checkout: $commit"
     }
-    return ""
+    if {[catch {exec git -C $checkout status --porcelain} changes]} {
+        error "git status failed in $checkout: $changes"
+    }
+    return [list $commit [expr {$changes ne ""}]]
 }
 
-# Every "name = number" line of a log, as a dict of name to the list of
-# values in print order. A value that is not a number is an error.
-proc datasheet::log_figures {path} {
-    set figures [dict create]
-    foreach line [split [datasheet::text $path] "\n"] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            if {![datasheet::number? $value]} {
-                error "$path: figure $name reads '$value'"
-            }
-            dict lappend figures $name $value
-        }
+# ----------------------------------------------------------------------------
+# Records
+# ----------------------------------------------------------------------------
+# doc/full_trim.txt as a dict, its generator's comment line under the key
+# generator
+proc datasheet::full_trim {path} {
+    set lines [split [string trim [datasheet::text $path]] "\n"]
+    if {![regexp {^#\s*(generated by .+)$} [lindex $lines 0] -> generator]} {
+        error "$path does not name its generator on its first line"
     }
-    return $figures
-}
-
-# The values of one figure, which must appear count times
-proc datasheet::figure {figures name count where} {
-    if {![dict exists $figures $name]} {
-        error "$where printed no $name"
-    }
-    set values [dict get $figures $name]
-    if {[llength $values] != $count} {
-        error "$where printed $name [llength $values] times, not $count"
-    }
-    return $values
-}
-
-# The run folder of a bench at a corner: the corner's own folder or its one
-# folder with row settings, never a mismatch sample's
-proc datasheet::run_folder {benchFolder corner {suffix ""}} {
-    set found {}
-    foreach path [glob -nocomplain -types d -directory $benchFolder ${corner}${suffix} ${corner}_*] {
-        if {[string match *_sample_* [file tail $path]]} {
+    set record [dict create generator $generator]
+    foreach line [lrange $lines 1 end] {
+        set line [string trim $line]
+        if {$line eq "" || [string match "#*" $line]} {
             continue
         }
-        if {$suffix ne "" && ![string match *$suffix [file tail $path]]} {
-            continue
+        if {![regexp {^([a-z_]+)\s*=\s*(\S.*)$} $line -> name value]} {
+            error "$path has a garbled line: $line"
         }
-        lappend found $path
+        if {[dict exists $record $name]} {
+            error "$path gives $name twice"
+        }
+        dict set record $name $value
     }
-    set found [lsort -unique $found]
+    foreach name {commit corner code iout_ua error_pct model_code cpu_minutes verdict run} {
+        if {![dict exists $record $name]} {
+            error "$path has no $name"
+        }
+    }
+    foreach name {code model_code} {
+        if {![string is integer -strict [dict get $record $name]]} {
+            error "$path: $name reads '[dict get $record $name]', not a code"
+        }
+    }
+    foreach name {iout_ua error_pct cpu_minutes} {
+        if {![string is double -strict [dict get $record $name]]} {
+            error "$path: $name reads '[dict get $record $name]', not a number"
+        }
+    }
+    if {[dict get $record verdict] ni {pass fail}} {
+        error "$path: verdict reads '[dict get $record verdict]', not pass or fail"
+    }
+    return $record
+}
+
+# The RTL's waits in CLK cycles, as a dict of FIRST_WAIT and BIT_WAIT
+proc datasheet::waits {path} {
+    set text [datasheet::text $path]
+    set waits [dict create]
+    foreach name {FIRST_WAIT BIT_WAIT} {
+        if {![regexp "localparam\\s+int\\s+$name\\s*=\\s*(\\d+)\\s*;" $text -> cycles]} {
+            error "$path has no $name"
+        }
+        dict set waits $name $cycles
+    }
+    return $waits
+}
+
+# Run folder of a bench at each nominal corner, never a mismatch sample's.
+# Folder names after the corner may change, so any suffix is taken.
+proc datasheet::folders {names corner} {
+    set found [lsort [lmap name $names {
+        if {$name ne $corner && ![string match ${corner}_* $name]} continue
+        if {[string match *_sample_* $name]} continue
+        set name
+    }]]
+    if {$found eq ""} {
+        error "no run folder for $corner"
+    }
+    return $found
+}
+
+proc datasheet::runs {bench corner} {
+    if {![file isdirectory $bench]} {
+        error "$bench is missing"
+    }
+    set names [lmap path [glob -nocomplain -types d -directory $bench *] {file tail $path}]
+    if {[catch {datasheet::folders $names $corner} found]} {
+        error "$bench: $found"
+    }
+    return [lmap name $found {file join $bench $name}]
+}
+
+# The one run folder of a bench that runs once a corner
+proc datasheet::run {bench corner} {
+    set found [datasheet::runs $bench $corner]
     if {[llength $found] != 1} {
-        error "$benchFolder holds [llength $found] run folders for $corner$suffix, not one"
+        error "$bench holds [llength $found] run folders for $corner, not one"
     }
     return [lindex $found 0]
 }
 
 # ----------------------------------------------------------------------------
-# Rows
+# Trim bench
 # ----------------------------------------------------------------------------
-# Distance of a value inside its row's limits, negative outside
-proc datasheet::margin {spec value} {
-    set margins {}
-    if {[dict exists $spec min]} {
-        lappend margins [expr {$value - [dict get $spec min]}]
-    }
-    if {[dict exists $spec max]} {
-        lappend margins [expr {[dict get $spec max] - $value}]
-    }
-    if {$margins eq ""} {
-        error "row [dict get $spec name] has no limit"
-    }
-    return [tcl::mathfunc::min {*}$margins]
-}
-
-# Index of the worst of a row's values: the least margin, the first of
-# equals
-proc datasheet::worst {spec values} {
-    if {$values eq ""} {
-        error "row [dict get $spec name] has no value"
-    }
-    set best 0
-    set least [datasheet::margin $spec [lindex $values 0]]
-    for {set index 1} {$index < [llength $values]} {incr index} {
-        set margin [datasheet::margin $spec [lindex $values $index]]
-        if {$margin < $least} {
-            set least $margin
-            set best $index
+# parameters.svh as the model's parameter dict
+proc datasheet::parameters {path} {
+    set parameters [dict create]
+    foreach line [split [datasheet::text $path] "\n"] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*localparam\s+(real|int)\s+(\w+)\s*=\s*(\S+)\s*;\s*$} $line -> type name value]} {
+            error "$path has a garbled line: $line"
+        }
+        if {$type eq "real"} {
+            dict set parameters $name $value
         }
     }
-    return $best
-}
-
-proc datasheet::limit_text {spec} {
-    set low [dict exists $spec min]
-    set high [dict exists $spec max]
-    if {$low && $high} {
-        return "[dict get $spec min] to [dict get $spec max]"
-    } elseif {$low} {
-        return "at least [dict get $spec min]"
+    if {[catch {model::check $parameters} message]} {
+        error "$path: $message"
     }
-    return "at most [dict get $spec max]"
+    return $parameters
 }
 
-# Whole number with thousands separated by commas
+# Output against code with the half unit in, in uA
+proc datasheet::curve {parameters} {
+    set points {}
+    for {set code 0} {$code < 128} {incr code} {
+        lappend points $code [expr {1e6 * [model::current $parameters $code 1]}]
+    }
+    return $points
+}
+
+# Picked code and output 0 on the transistors from a trim run's log
+proc datasheet::trimmed {path} {
+    set text [datasheet::text $path]
+    if {[catch {model::figures $text {code iout_ua} {code}} found]} {
+        error "$path: $found"
+    }
+    return [list [dict get $found code] [dict get $found iout_ua]]
+}
+
+# ----------------------------------------------------------------------------
+# Wake, drift and supply benches
+# ----------------------------------------------------------------------------
+# IOUT0 of a wake run from 1 us before release, every stride-th sample, as
+# pairs of time after release in us and current in uA
+proc datasheet::wake_trace {path {stride 1}} {
+    set columns [waveform::read $path]
+    foreach name {pd_n iout0} {
+        if {![dict exists $columns $name]} {
+            error "$path has no $name column"
+        }
+    }
+    set times [lindex [dict values $columns] 0]
+    set release [release_time $times [dict get $columns pd_n]]
+    set trace {}
+    set index 0
+    foreach time $times current [dict get $columns iout0] {
+        if {$time >= $release - 1e-6 && $index % $stride == 0} {
+            lappend trace [expr {1e6 * ($time - $release)}] [expr {1e6 * $current}]
+        }
+        incr index
+    }
+    return $trace
+}
+
+# The drift bench's printed conditions, each with its printed drift: a list
+# of temperature, AVDD, output, output voltage, current in uA and drift in
+# percent. The bench prints both in the same order.
+proc datasheet::drift {text} {
+    set conditions [regexp -all -inline -line \
+        {^\s*(-?[0-9]+) C ([0-9.]+) V, output ([0-9]+) at ([0-9.]+) V: ([-0-9.eE+]+) uA\s*$} $text]
+    set drifts [regexp -all -inline -line {^\s*iout_drift_pct\s*=\s*(\S+)\s*$} $text]
+    set count [expr {[llength $conditions] / 6}]
+    if {$count == 0 || $count != [llength $drifts] / 2} {
+        error "drift log prints $count conditions and [expr {[llength $drifts] / 2}] drifts"
+    }
+    set points {}
+    foreach {- temp avdd output vout current} $conditions {- drift} $drifts {
+        if {![string is double -strict $current] || ![string is double -strict $drift]} {
+            error "drift log has a garbled figure: $current uA, $drift%"
+        }
+        lappend points [list $temp $avdd $output $vout $current $drift]
+    }
+    return $points
+}
+
+# Output 0 of the averaged sweep in % p-p for the bench's AVDD ripple, as a
+# list of frequency and percent
+proc datasheet::sweep {sweepPath logPath} {
+    variable swing
+    set columns [waveform::read $sweepPath]
+    if {![dict exists $columns magnitude0]} {
+        error "$sweepPath has no magnitude0 column"
+    }
+    if {![regexp -line {^idc0_ua\s*=\s*(\S+)\s*$} [datasheet::text $logPath] -> current]
+            || ![string is double -strict $current] || $current <= 0} {
+        error "$logPath prints no current of output 0"
+    }
+    set curve {}
+    foreach frequency [lindex [dict values $columns] 0] magnitude [dict get $columns magnitude0] {
+        lappend curve $frequency [expr {100.0 * abs($magnitude) * $swing / ($current * 1e-6)}]
+    }
+    return $curve
+}
+
+# Clocked points of a supply run: frequency, output and % p-p as printed
+proc datasheet::clocked {text} {
+    set points {}
+    foreach {- frequency output percent} [regexp -all -inline -line \
+            {^\s*(\S+) Hz, output ([0-9]+): (\S+)% p-p\s*$} $text] {
+        if {![string is double -strict $frequency] || ![string is double -strict $percent]} {
+            error "supply log has a garbled point: $frequency Hz, $percent%"
+        }
+        lappend points [list $frequency $output $percent]
+    }
+    if {$points eq ""} {
+        error "supply log prints no clocked point"
+    }
+    return $points
+}
+
+# ----------------------------------------------------------------------------
+# reStructuredText
+# ----------------------------------------------------------------------------
+proc datasheet::heading {title {mark =}} {
+    return "$title\n[string repeat $mark [string length $title]]\n\n"
+}
+
+proc datasheet::list_table {header rows} {
+    set text ".. list-table::\n   :header-rows: 1\n\n"
+    foreach row [concat [list $header] $rows] {
+        set lead "   * -"
+        foreach cell $row {
+            append text [string trimright "$lead $cell"] "\n"
+            set lead "     -"
+        }
+    }
+    return "$text\n"
+}
+
+proc datasheet::image {path alt} {
+    return ".. image:: $path\n   :alt: $alt\n\n"
+}
+
+proc datasheet::value_rows {values} {
+    return [lmap entry $values {
+        lmap name {row where value unit netlist} {dict get $entry $name}
+    }]
+}
+
+# CLK cycles in us at 20 MHz, to 0.1 us
+proc datasheet::microseconds {cycles} {
+    return [format %.1f [expr {$cycles / $datasheet::clock * 1e6}]]
+}
+
+# Whole number with thousands grouped by commas
 proc datasheet::grouped {value} {
     set text [format %.0f $value]
     while {[regsub {^(-?[0-9]+)([0-9]{3})} $text {\1,\2} text]} {}
     return $text
 }
 
-proc datasheet::format_number {value} {
-    set text [format %.5g $value]
-    if {[string match *e* $text]} {
-        set text [format %.3e $value]
+# The one table row whose Row cell matches a pattern, for a figure quoted
+# in the text
+proc datasheet::row {rows pattern} {
+    set found [lsearch -all -inline -glob -index 0 $rows $pattern]
+    if {[llength $found] != 1} {
+        error "table.md has [llength $found] rows like '$pattern', not one"
     }
-    return $text
-}
-
-# Whether a bench simulates the drawn array: a command bench that lists it,
-# or a deck that includes the core or the array
-proc datasheet::holds_array {bench} {
-    if {[dict exists $bench cell]} {
-        return [expr {"etamir_scres" in [dict get $bench cell]}]
-    }
-    if {[dict exists $bench deck]} {
-        set deck [datasheet::text [file join $datasheet::root [dict get $bench deck]]]
-        return [regexp {etamir_core\.spice|etamir_scres} $deck]
-    }
-    return 0
-}
-
-# Source of a row's figure: model, schematic or extracted
-proc datasheet::source {config spec netlist} {
-    set figure [dict get $spec figure]
-    set bench [lindex [split $figure .] 0]
-    if {$figure in {trim.model_error_pct trim.search_error_codes} || $bench eq "logic"} {
-        return model
-    }
-    if {$bench eq "flow"} {
-        return "routed logic"
-    }
-    if {$netlist eq "layout"} {
-        return extracted
-    }
-    if {$netlist ni {"" schematic}} {
-        return $netlist
-    }
-    set drawn 0
-    foreach cell [dict get $config cell] {
-        if {[dict get $cell name] eq "etamir_scres" && [dict exists $cell layout]} {
-            set drawn 1
-        }
-    }
-    if {$drawn && [datasheet::holds_array [datasheet::lookup [dict get $config bench] $bench]]} {
-        return "schematic, extracted array"
-    }
-    return schematic
-}
-
-# Rows of one configuration, checked against the run's table: a list of
-# dicts with name, about, limit, figure, unit, where, source, status,
-# stretch and reason
-proc datasheet::rows {name config table values pending} {
-    set specs [dict get $config spec]
-    if {[llength $specs] != [llength $table]} {
-        error "$name: the run's table has [llength $table] rows, the configuration [llength $specs]"
-    }
-    set rows {}
-    foreach spec $specs line $table {
-        set row [dict get $spec name]
-        set about [expr {[dict exists $spec about] ? [dict get $spec about] : $row}]
-        set unit [expr {[dict exists $spec unit] ? [dict get $spec unit] : ""}]
-        if {[dict get $line Row] ne $about || [dict get $line Unit] ne $unit} {
-            error "$name: table row '[dict get $line Row]' does not match row $row"
-        }
-        set found {}
-        foreach entry $values {
-            if {[dict get $entry row] eq $row} {
-                lappend found $entry
-            }
-        }
-        set stretch [expr {[dict exists $spec stretch] && [dict get $spec stretch]}]
-        set reason [datasheet::pending_reason $pending $name $row]
-        set netlist ""
-        if {$found eq ""} {
-            if {[dict get $line Worst] ne ""} {
-                error "$name: row $row has a worst figure in the table and no value"
-            }
-            if {$reason eq "" && !$stretch} {
-                error "$name: row $row has no figure and is not pending"
-            }
-            set figure ""
-            set where ""
-            set status "not measured"
-        } else {
-            set numbers {}
-            foreach entry $found {
-                lappend numbers [dict get $entry value]
-            }
-            set index [datasheet::worst $spec $numbers]
-            set worst [lindex $numbers $index]
-            set tableWorst [dict get $line Worst]
-            if {![datasheet::number? $tableWorst]
-                    || abs($tableWorst - $worst) > 1e-3 * max(abs($worst), 1e-12)} {
-                error "$name: row $row is worst at $worst, the table says '$tableWorst'"
-            }
-            set figure [datasheet::format_number $worst]
-            set where [dict get [lindex $found $index] where]
-            set netlist [dict get [lindex $found $index] netlist]
-            set status [expr {[datasheet::margin $spec $worst] >= 0 ? "met" : "missed"}]
-        }
-        if {$reason ne ""} {
-            set status unmet
-        }
-        if {$stretch} {
-            append status " (stretch)"
-        }
-        lappend rows [dict create name $row about $about limit [datasheet::limit_text $spec] \
-            figure $figure unit $unit where $where source [datasheet::source $config $spec $netlist] \
-            status $status stretch $stretch reason $reason]
-    }
-    return $rows
-}
-
-# ----------------------------------------------------------------------------
-# Trim curve of the model
-# ----------------------------------------------------------------------------
-set datasheet::model_names {gain c_zero_ff c_bit0_ff c_bit1_ff c_bit2_ff c_bit3_ff c_bit4_ff
-    c_bit5_ff c_bit6_ff c_half_ff cb_pf}
-
-# The model's fitted parameters from a trim run's figures
-proc datasheet::model_parameters {figures where} {
-    set parameters [dict create]
-    foreach name $datasheet::model_names {
-        dict set parameters $name [lindex [datasheet::figure $figures $name 1 $where] 0]
-    }
-    return $parameters
-}
-
-# Settled output of the model at a code, in uA:
-# I = gain VREF f Cs / (2 (1 - Cs / (2 (CB + Cs))))
-proc datasheet::model_current {parameters code half} {
-    if {$code < 0 || $code > 127 || $code != int($code)} {
-        error "code $code is outside 0 to 127"
-    }
-    dict with parameters {}
-    set cs [expr {$c_zero_ff + $half * $c_half_ff}]
-    for {set bit 0} {$bit < 7} {incr bit} {
-        if {($code >> $bit) & 1} {
-            set cs [expr {$cs + [set c_bit${bit}_ff]}]
-        }
-    }
-    set cs [expr {$cs * 1e-15}]
-    set cb [expr {$cb_pf * 1e-12}]
-    if {$cs <= 0 || $cb <= 0} {
-        error "model capacitances must be positive (Cs $cs, CB $cb)"
-    }
-    set current [expr {$gain * $datasheet::vref * $datasheet::clock * $cs
-        / (2.0 * (1.0 - $cs / (2.0 * ($cb + $cs))))}]
-    return [expr {1e6 * $current}]
-}
-
-# ----------------------------------------------------------------------------
-# Bench records
-# ----------------------------------------------------------------------------
-# Drift with the code held, in the drift bench's order: -40 then 105 C,
-# AVDD 1.62 then 1.98 V, output 0.2 then 1.0 V
-proc datasheet::drift_points {figures where} {
-    set drifts [datasheet::figure $figures iout_drift_pct 8 $where]
-    set points {}
-    foreach temp {-40 105} {
-        foreach avdd {1.62 1.98} {
-            foreach vout {0.2 1.0} {
-                lappend points [list $temp $avdd $vout [lindex $drifts [llength $points]]]
-            }
-        }
-    }
-    return $points
-}
-
-# Supply ripple of a run of the supply bench: the sweep's figures come first,
-# then one group of four outputs for each clocked frequency. Returns a dict
-# of sweep and each frequency to the worst output's percent.
-proc datasheet::supply_worst {figures frequencies where} {
-    set count [expr {4 * (1 + [llength $frequencies])}]
-    set values [datasheet::figure $figures ripple_pct $count $where]
-    set result [dict create]
-    foreach key [concat sweep $frequencies] {
-        dict set result $key [tcl::mathfunc::max {*}[lrange $values 0 3]]
-        set values [lrange $values 4 end]
-    }
-    return $result
-}
-
-# Output 0's sweep in percent p-p for the supply bench's 100 mV p-p of AVDD
-proc datasheet::sweep_curve {sweepPath logPath} {
-    set columns [waveform::read $sweepPath]
-    set current [lindex [datasheet::figure [datasheet::log_figures $logPath] idc0_ua 1 $logPath] 0]
-    if {$current <= 0} {
-        error "$logPath: output 0 carries $current uA"
-    }
-    set frequencies [lindex [dict values $columns] 0]
-    if {![dict exists $columns magnitude0]} {
-        error "$sweepPath has no magnitude0 column"
-    }
-    set curve {}
-    foreach frequency $frequencies magnitude [dict get $columns magnitude0] {
-        lappend curve $frequency [expr {100.0 * abs($magnitude) * $datasheet::swing / ($current * 1e-6)}]
-    }
-    return $curve
-}
-
-# Worst over outputs of each noise figure at one corner
-proc datasheet::noise_worst {figures where} {
-    set result [dict create]
-    foreach name {noise_1k_pa noise_10k_pa noise_100k_pa noise_1k_1meg_na_rms} {
-        dict set result $name [tcl::mathfunc::max {*}[datasheet::figure $figures $name 4 $where]]
-    }
-    dict set result standin_share_pct \
-        [lindex [datasheet::figure $figures standin_share_pct 1 $where] 0]
-    return $result
-}
-
-# Area of a figure in an analog configuration's report.json, or empty
-proc datasheet::report_area {path cell} {
-    set text [datasheet::text $path]
-    set pattern "\"[string map {. \\.} $cell]\\.area_um2\":\\s*(\[-+0-9.eE\]+)\\s*\[,\}\]"
-    if {[regexp $pattern $text -> area]} {
-        if {![datasheet::number? $area] || $area <= 0} {
-            error "$path: area of $cell reads '$area'"
-        }
-        return $area
-    }
-    return ""
-}
-
-# Total MIM plate area, w l m, of the capacitors in a netlist's text
-proc datasheet::mim_area {text} {
-    set text [regsub -all {\n\+} $text " "]
-    set area 0.0
-    foreach line [split $text "\n"] {
-        if {![regexp -nocase {^\s*x\S*\s.*sky130_fd_pr__cap_mim_m3_1} $line]} {
-            continue
-        }
-        foreach key {w l} {
-            if {![regexp -nocase "\\m$key=(\[0-9.eE+-\]+)" $line -> $key]} {
-                error "MIM line has no $key: $line"
-            }
-        }
-        set count 1
-        regexp -nocase {\mm=([0-9]+)} $line -> count
-        set area [expr {$area + $w * $l * $count}]
-    }
-    return $area
-}
-
-# ----------------------------------------------------------------------------
-# reStructuredText
-# ----------------------------------------------------------------------------
-proc datasheet::heading {number title {mark =}} {
-    set line "$number $title"
-    return "$line\n[string repeat $mark [string length $line]]\n"
-}
-
-proc datasheet::list_table {header rows {widths ""}} {
-    set text ".. list-table::\n   :header-rows: 1\n"
-    if {$widths ne ""} {
-        append text "   :widths: $widths\n"
-    }
-    append text "\n"
-    foreach row [concat [list $header] $rows] {
-        set first 1
-        foreach cell $row {
-            append text [string trimright "[expr {$first ? "   * -" : "     -"}] $cell"] "\n"
-            set first 0
-        }
-    }
-    return $text
-}
-
-proc datasheet::image {path alt} {
-    return ".. image:: $path\n   :alt: $alt\n"
+    return [lindex $found 0]
 }
 
 # ----------------------------------------------------------------------------
@@ -743,627 +436,432 @@ proc datasheet::write {path text} {
 
 proc datasheet::gnuplot {work name script} {
     set path [file join $work $name.gp]
-    datasheet::write $path $script
+    datasheet::write $path "$datasheet::terminal\n$script"
     if {[catch {exec gnuplot $path 2>@1} message]} {
         error "gnuplot failed on $name: $message"
     }
 }
 
-set datasheet::terminal "set terminal pngcairo noenhanced size 640,400 font 'sans,10'"
-set datasheet::colours {tt "#1f5fa8" slow_cold "#2a8a3e" fast_hot "#c0392b"}
-
-# ----------------------------------------------------------------------------
-# Generation
-# ----------------------------------------------------------------------------
-proc datasheet::usage {} {
-    return "usage: tclsh scripts/datasheet.tcl ?--build DIR? ?--output FILE? ?--plots DIR? ?--no-code-plot?"
+# Pairs as two columns, one pair a line
+proc datasheet::columns {pairs} {
+    set text ""
+    foreach {x y} $pairs {
+        append text "$x $y\n"
+    }
+    return $text
 }
 
-# --no-code-plot leaves out the plot of output against code, and the
-# datasheet says so, for a run whose trim bench printed no model parameters.
-proc datasheet::options {arguments} {
-    set options [dict create build build/signoff output doc/datasheet.rst plots doc/plots codeplot 1]
-    while {[llength $arguments]} {
-        set arguments [lassign $arguments option]
-        switch -- $option {
-            --build - --output - --plots {
-                if {![llength $arguments]} {
-                    error "$option needs a value\n[datasheet::usage]"
-                }
-                set arguments [lassign $arguments value]
-                dict set options [string range $option 2 end] $value
-            }
-            --no-code-plot { dict set options codeplot 0 }
-            default { error "unknown option $option\n[datasheet::usage]" }
-        }
+proc datasheet::plot_code {work png curves points} {
+    variable colours
+    set plots {}
+    foreach corner [dict keys $curves] {
+        datasheet::write $work/code_$corner.dat [datasheet::columns [dict get $curves $corner]]
+        datasheet::write $work/picked_$corner.dat "[join [dict get $points $corner]]\n"
+        set colour [dict get $colours $corner]
+        lappend plots "'$work/code_$corner.dat' with lines lw 1.5 lc rgb '$colour' title '$corner, model'" \
+            "'$work/picked_$corner.dat' with points pt 7 ps 1.2 lc rgb '$colour' title '$corner, transistors'"
     }
-    return $options
+    datasheet::gnuplot $work code "set output '$png'
+set xlabel 'trim code'
+set ylabel 'IOUT0 (uA)'
+set xrange \[0:127\]
+set grid
+set key bottom right
+plot [join $plots ", \\\n    "]
+"
 }
 
-proc datasheet::generate {options} {
-    set root $datasheet::root
-    set build [file normalize [file join $root [dict get $options build]]]
-    set output [file normalize [file join $root [dict get $options output]]]
-    set plots [file normalize [file join $root [dict get $options plots]]]
-    set work [file join $root build datasheet]
-    file mkdir $work $plots
-
-    # Configurations and run outputs
-    set config [datasheet::config [file join $root signoff etamir.toml]]
-    set arrayConfig [datasheet::config [file join $root signoff etamir_scres.toml]]
-    set pending [datasheet::read_pending [file join $root signoff pending]]
-    set spec [file join $build etamir spec]
-    set arraySpec [file join $build etamir_scres spec]
-    set valuesPath [file join $spec values.csv]
-    set rows [datasheet::rows etamir $config [datasheet::read_table [file join $spec table.md]] \
-        [datasheet::read_values $valuesPath] $pending]
-    set arrayRows [datasheet::rows etamir_scres $arrayConfig \
-        [datasheet::read_table [file join $arraySpec table.md]] \
-        [datasheet::read_values [file join $arraySpec values.csv]] $pending]
-    foreach corner $datasheet::corners {
-        datasheet::lookup [dict get $config corner] $corner
+proc datasheet::plot_wake {work png traces} {
+    variable colours
+    set plots {}
+    dict for {run trace} $traces {
+        lassign $trace corner label points
+        set name [file tail $run]
+        datasheet::write $work/wake_$name.dat [datasheet::columns $points]
+        set dash [expr {[llength $plots] % 2 ? 2 : 1}]
+        lappend plots "'$work/wake_$name.dat' with lines dt $dash lc rgb '[dict get $colours $corner]' title '$label'"
     }
-
-    if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
-        error "no commit to name the run by: $commit"
-    }
-    set dated [clock format [file mtime $valuesPath] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
-
-    # Bench records at each corner
-    set searched [dict create]
-    set models [dict create]
-    set drifts [dict create]
-    set supplies [dict create]
-    set curves [dict create]
-    set noises [dict create]
-    set wakes [dict create]
-    set noiseFolder [file join $spec noise]
-    set noiseRun "the whole sign-off run"
-    if {![file isdirectory $noiseFolder]} {
-        set noiseFolder [file join $build etamir.sim.noise spec noise]
-        set noiseRun "``signoff sim signoff/etamir.toml noise``"
-    }
-    if {![file isdirectory $noiseFolder]} {
-        error "no noise run in $build; run signoff sim signoff/etamir.toml noise"
-    }
-    foreach corner $datasheet::corners {
-        set folder [datasheet::run_folder [file join $spec trim] $corner]
-        set log [file join $folder command.log]
-        set figures [datasheet::log_figures $log]
-        dict set searched $corner [lindex [datasheet::figure $figures code 1 $log] 0]
-        if {[dict get $options codeplot]} {
-            dict set models $corner [datasheet::model_parameters $figures $log]
-        }
-
-        set log [file join [datasheet::run_folder [file join $spec drift] $corner] command.log]
-        set figures [datasheet::log_figures $log]
-        dict set drifts $corner [dict create points [datasheet::drift_points $figures $log] \
-            tc [lindex [datasheet::figure $figures tc_ppm 1 $log] 0]]
-
-        set folder [datasheet::run_folder [file join $spec supply] $corner]
-        set log [file join $folder command.log]
-        set worst [datasheet::supply_worst [datasheet::log_figures $log] {10e6 20e6} $log]
-        set curve [datasheet::sweep_curve [file join $folder sweep.txt] [file join $folder sweep.log]]
-        set peak [tcl::mathfunc::max {*}[dict values $curve]]
-        if {abs($peak - [dict get $worst sweep]) > 2e-3 * [dict get $worst sweep]} {
-            error "$folder: the sweep peaks at $peak%, the bench printed [dict get $worst sweep]%"
-        }
-        dict set supplies $corner $worst
-        dict set curves $corner $curve
-
-        set log [file join [datasheet::run_folder $noiseFolder $corner] command.log]
-        dict set noises $corner [datasheet::noise_worst [datasheet::log_figures $log] $log]
-
-        set path [file join [datasheet::run_folder [file join $spec wake] $corner _vout_1.0] wake.txt]
-        set columns [waveform::read $path]
-        set times [dict get $columns time]
-        if {![dict exists $columns iout0] || ![dict exists $columns pd_n]} {
-            error "$path has no pd_n or iout0 column"
-        }
-        dict set wakes $corner [list [release_time $times [dict get $columns pd_n]] \
-            $times [dict get $columns iout0]]
-    }
-    set slowFolder [file join $build etamir.sim.supply_slow spec supply_slow]
-    if {![file isdirectory $slowFolder]} {
-        error "no 10 kHz supply run in $build; run make supply-slow"
-    }
-    set slowLog [file join [datasheet::run_folder $slowFolder tt] command.log]
-    set slow [dict get [datasheet::supply_worst [datasheet::log_figures $slowLog] {10e3} $slowLog] 10e3]
-
-    # Area
-    set arrayCell [datasheet::lookup [dict get $arrayConfig cell] etamir_scres]
-    set gds [file join $root [dict get $arrayCell layout]]
-    set layoutPng [file join $plots layout.png]
-    lassign [datasheet::layout_picture $work $gds $layoutPng] width height
-    set area [datasheet::report_area [file join $build etamir_scres report.json] etamir_scres]
-    set areaSource "the sign-off run's figure"
-    if {$area eq ""} {
-        set area [expr {$width * $height}]
-        set areaSource "the bounding box of the GDS"
-    } elseif {abs($area - $width * $height) > 5e-3 * $area} {
-        error "array area $area um^2 disagrees with its bounding box $width x $height um"
-    }
-    set otherMim 0.0
-    foreach path [glob [file join $root cells *.spice]] {
-        if {[file tail $path] ne "etamir_scres.spice"} {
-            set otherMim [expr {$otherMim + [datasheet::mim_area [datasheet::text $path]]}]
-        }
-    }
-    set cbMim [datasheet::mim_area [datasheet::text [file join $root cells etamir_core.spice]]]
-
-    # Plots
-    datasheet::plot_wake $work $plots $wakes
-    datasheet::plot_drift $work $plots $drifts
-    datasheet::plot_supply $work $plots $curves $supplies $slow
-    if {[dict get $options codeplot]} {
-        datasheet::plot_code $work $plots $models
-    }
-
-    set relative [datasheet::relative [file dirname $output] $plots]
-    set text [datasheet::document [dict create commit $commit dated $dated rows $rows \
-        arrayRows $arrayRows pending $pending config $config searched $searched \
-        drifts $drifts supplies $supplies slow $slow noises $noises noiseRun $noiseRun \
-        wakes $wakes width $width height $height area $area areaSource $areaSource \
-        otherMim $otherMim cbMim $cbMim plots $relative codeplot [dict get $options codeplot]]]
-    datasheet::write $output $text
-    return $output
-}
-
-proc datasheet::relative {from to} {
-    set fromParts [file split $from]
-    set toParts [file split $to]
-    while {[llength $fromParts] && [lindex $fromParts 0] eq [lindex $toParts 0]} {
-        set fromParts [lrange $fromParts 1 end]
-        set toParts [lrange $toParts 1 end]
-    }
-    set parts [concat [lrepeat [llength $fromParts] ..] $toParts]
-    return [expr {[llength $parts] ? [file join {*}$parts] : "."}]
-}
-
-# Picture of the drawn array and its size in um, through KLayout
-proc datasheet::layout_picture {work gds png} {
-    global env
-    if {![file readable $gds]} {
-        error "$gds is missing; build the layout first"
-    }
-    if {![info exists env(PYTHON_EXE)]} {
-        error "PYTHON_EXE is not set; it must name a Python with the klayout module"
-    }
-    set script [file join $work layout.py]
-    datasheet::write $script [string map [list @GDS@ $gds @PNG@ $png] {import os
-import klayout.db as db
-import klayout.lay as lay
-
-layout = db.Layout()
-layout.read("@GDS@")
-box = layout.top_cell().dbbox()
-print(f"width_um = {box.width():.3f}")
-print(f"height_um = {box.height():.3f}")
-
-# Drawn layers only: wells, implants and marker layers hide the devices
-shown = {(65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20),
-         (89, 44), (66, 44), (67, 44), (68, 44), (69, 44), (70, 44)}
-view = lay.LayoutView()
-view.load_layout("@GDS@", True)
-view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech",
-                                   "klayout", "tech", "sky130A.lyp"))
-for layer in view.each_layer():
-    layer.visible = (layer.source_layer, layer.source_datatype) in shown
-view.max_hier()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-visible", "false")
-view.zoom_fit()
-view.save_image("@PNG@", 640, 280)
-}]
-    if {[catch {exec $env(PYTHON_EXE) $script 2>@1} message]} {
-        error "KLayout failed on $gds: $message"
-    }
-    set figures [dict create]
-    foreach line [split $message "\n"] {
-        if {[regexp {^(width_um|height_um) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    foreach name {width_um height_um} {
-        if {![dict exists $figures $name] || ![datasheet::number? [dict get $figures $name]]} {
-            error "KLayout gave no $name for $gds: $message"
-        }
-    }
-    if {![file exists $png]} {
-        error "KLayout wrote no picture of $gds"
-    }
-    return [list [dict get $figures width_um] [dict get $figures height_um]]
-}
-
-proc datasheet::plot_wake {work plots wakes} {
-    set commands {}
-    foreach corner $datasheet::corners {
-        lassign [dict get $wakes $corner] release times values
-        set data ""
-        set index 0
-        foreach time $times value $values {
-            if {$index % 8 == 0 && $time >= $release - 2e-6} {
-                append data [format "%.5f %.5f\n" [expr {($time - $release) * 1e6}] [expr {$value * 1e6}]]
-            }
-            incr index
-        }
-        datasheet::write [file join $work wake_$corner.dat] $data
-        lappend commands "'[file join $work wake_$corner.dat]' using 1:2 with lines\
-            lc rgb '[dict get $datasheet::colours $corner]' title '$corner'"
-    }
-    datasheet::gnuplot $work wake "$datasheet::terminal
-set output '[file join $plots wake.png]'
+    datasheet::gnuplot $work wake "set output '$png'
 set xlabel 'time after PD_N rises (us)'
 set ylabel 'IOUT0 (uA)'
-set xrange \[-1:*\]
-set yrange \[0:*\]
-set key bottom right
 set grid
-plot [join $commands ", \\\n    "]
+set key bottom right
+plot [join $plots ", \\\n    "]
 "
 }
 
-proc datasheet::plot_drift {work plots drifts} {
-    set commands {}
-    set shapes {0.2 7 1.0 5}
-    foreach corner $datasheet::corners {
-        foreach avdd {1.62 1.98} {
-            foreach vout {0.2 1.0} {
-                set data ""
-                foreach point [dict get $drifts $corner points] {
-                    lassign $point temp pointAvdd pointVout drift
-                    if {$pointAvdd == $avdd && $pointVout == $vout} {
-                        append data "$temp $drift\n"
+# Lines from -40 to 105 C for each AVDD and output, dashed at the higher
+# AVDD, round points at the lower output voltage
+proc datasheet::plot_drift {work png drifts} {
+    variable colours
+    set plots {}
+    dict for {corner points} $drifts {
+        set supplies [lsort -real -unique [lmap point $points {lindex $point 1}]]
+        set low [tcl::mathfunc::min {*}[lmap point $points {lindex $point 3}]]
+        set text ""
+        foreach avdd $supplies {
+            foreach output [lsort -integer -unique [lmap point $points {lindex $point 2}]] {
+                foreach point [lsort -index 0 -real $points] {
+                    lassign $point temp supply number vout current drift
+                    if {$supply == $avdd && $number == $output} {
+                        append text "$temp $drift [expr {$vout == $low ? 7 : 5}]\n"
                     }
                 }
-                set name drift_${corner}_${avdd}_$vout
-                datasheet::write [file join $work $name.dat] $data
-                set title [expr {$avdd == 1.62 && $vout == 0.2 ? $corner : ""}]
-                lappend commands "'[file join $work $name.dat]' using 1:2 with linespoints\
-                    lc rgb '[dict get $datasheet::colours $corner]' dt [expr {$avdd == 1.62 ? 1 : 2}]\
-                    pt [dict get $shapes $vout] title '$title'"
+                append text "\n"
             }
+            append text "\n"
+        }
+        datasheet::write $work/drift_$corner.dat $text
+        set index 0
+        foreach avdd $supplies {
+            set title [expr {$index ? "notitle" : "title '$corner'"}]
+            lappend plots "'$work/drift_$corner.dat' index $index using 1:2:3 with linespoints pt variable dt [expr {$index + 1}] lc rgb '[dict get $colours $corner]' $title"
+            incr index
         }
     }
-    datasheet::gnuplot $work drift "$datasheet::terminal
-set output '[file join $plots drift.png]'
+    datasheet::gnuplot $work drift "set output '$png'
 set xlabel 'temperature (C)'
-set ylabel 'IOUT0 against 27 C, 1.8 V, 0.5 V (%)'
+set ylabel 'IOUT0 to IOUT3 against 27 C, 1.8 V, 0.5 V (%)'
 set xrange \[-50:115\]
-set key outside right top
 set grid
-plot [join $commands ", \\\n    "], \\
-    '-' using 1:2 with points pt 6 lc rgb 'black' title 'reference'
-27 0
-e
+set key below horizontal
+plot [join $plots ", \\\n    "]
 "
 }
 
-proc datasheet::plot_supply {work plots curves supplies slow} {
-    set commands {}
-    set points ""
-    foreach corner $datasheet::corners {
-        set data ""
-        foreach {frequency percent} [dict get $curves $corner] {
-            append data "$frequency $percent\n"
+proc datasheet::plot_supply {work png sweeps clocked} {
+    variable colours
+    set plots {}
+    foreach corner [dict keys $sweeps] {
+        set colour [dict get $colours $corner]
+        datasheet::write $work/sweep_$corner.dat [datasheet::columns [dict get $sweeps $corner]]
+        set text ""
+        foreach point [dict get $clocked $corner] {
+            lassign $point frequency output percent
+            if {$output == 0} {
+                append text "$frequency $percent\n"
+            }
         }
-        datasheet::write [file join $work supply_$corner.dat] $data
-        lappend commands "'[file join $work supply_$corner.dat]' using 1:2 with lines\
-            lc rgb '[dict get $datasheet::colours $corner]' title '$corner, averaged loop'"
-        set data ""
-        foreach frequency {10e6 20e6} {
-            append data "$frequency [dict get $supplies $corner $frequency]\n"
-        }
-        if {$corner eq "tt"} {
-            append data "10e3 $slow\n"
-        }
-        datasheet::write [file join $work clocked_$corner.dat] $data
-        lappend commands "'[file join $work clocked_$corner.dat]' using 1:2 with points\
-            pt 7 lc rgb '[dict get $datasheet::colours $corner]' title '$corner, clocked core'"
+        datasheet::write $work/clocked_$corner.dat $text
+        lappend plots "'$work/sweep_$corner.dat' with lines lw 1.5 lc rgb '$colour' title '$corner, averaged loop'" \
+            "'$work/clocked_$corner.dat' with points pt 5 ps 1.2 lc rgb '$colour' title '$corner, clocked core'"
     }
-    datasheet::gnuplot $work supply "$datasheet::terminal
-set output '[file join $plots supply.png]'
+    datasheet::gnuplot $work supply "set output '$png'
 set logscale x
 set format x '%.0s%c'
 set xlabel 'AVDD ripple frequency (Hz)'
-set xrange \[5e3:5e7\]
-set ylabel 'output ripple for 100 mV p-p (% p-p)'
-set yrange \[0:3\]
-set arrow from graph 0, first 2 to graph 1, first 2 nohead dt 2
-set key top left
+set ylabel 'IOUT0 ripple for 100 mV p-p of AVDD (% p-p)'
+set xrange \[5e3:4e7\]
+set yrange \[0:*\]
 set grid
-plot [join $commands ", \\\n    "]
+set key top left
+plot [join $plots ", \\\n    "]
 "
 }
 
-proc datasheet::plot_code {work plots models} {
-    set commands {}
-    foreach corner $datasheet::corners {
-        set data ""
-        for {set code 0} {$code < 128} {incr code} {
-            append data "$code [datasheet::model_current [dict get $models $corner] $code 1]\n"
-        }
-        datasheet::write [file join $work code_$corner.dat] $data
-        lappend commands "'[file join $work code_$corner.dat]' using 1:2 with lines\
-            lc rgb '[dict get $datasheet::colours $corner]' title '$corner'"
+# The array's picture and its size in um, from the built GDS
+proc datasheet::layout {gds png} {
+    if {![file exists $gds]} {
+        error "$gds is missing, run make layout"
     }
-    datasheet::gnuplot $work code "$datasheet::terminal
-set output '[file join $plots code.png]'
-set xlabel 'trim code (half unit in)'
-set ylabel 'output current, model (uA)'
-set xrange \[0:127\]
-set arrow from graph 0, first 10 to graph 1, first 10 nohead dt 2
-set key top left
-set grid
-plot [join $commands ", \\\n    "]
-"
+    if {![info exists ::env(PYTHON_EXE)]} {
+        error "PYTHON_EXE does not name KLayout's Python"
+    }
+    set script [file join $datasheet::root layout etamir_scres_png.py]
+    if {[catch {exec $::env(PYTHON_EXE) $script $gds $png 2>@1} output]} {
+        error "layout picture failed: $output"
+    }
+    if {![regexp -line {^width_um = (\S+)$} $output -> width]
+            || ![regexp -line {^height_um = (\S+)$} $output -> height]} {
+        error "layout picture printed no size: $output"
+    }
+    return [list $width $height]
 }
 
 # ----------------------------------------------------------------------------
 # Document
 # ----------------------------------------------------------------------------
-proc datasheet::row_cells {row} {
-    set figure [expr {[dict get $row figure] eq "" ? "none" : [dict get $row figure]}]
-    return [list [dict get $row about] [dict get $row limit] $figure [dict get $row unit] \
-        [expr {[dict get $row where] eq "" ? "" : [dict get $row where]}] \
-        [dict get $row source] [dict get $row status]]
-}
-
-# A row that the datasheet quotes, which must carry a figure
-proc datasheet::row_of {rows name} {
-    foreach row $rows {
-        if {[dict get $row name] eq $name} {
-            if {[dict get $row figure] eq ""} {
-                error "row $name has no figure to quote"
-            }
-            return $row
-        }
-    }
-    error "no row named $name"
-}
-
 proc datasheet::document {facts} {
     dict with facts {}
-    set n datasheet::format_number
-    set text ".. ===========================================================================
-.. datasheet.rst    Etamir datasheet, generated from the sign-off run
+    set tree [expr {$dirty ? "whose tree differed from that commit" : "whose tree was clean"}]
+    set duty [datasheet::row $rows "*CLK duty*"]
+    set wake [datasheet::row $rows "power-down release*"]
+    set drift [datasheet::row $rows "code held*"]
+    set box [datasheet::row $rows "*box method*"]
+    set supply [datasheet::row $rows "*AVDD ripple*"]
+    set cycles [expr {[dict get $waits FIRST_WAIT] + 6 * [dict get $waits BIT_WAIT]}]
+
+    set text ".. Generated by scripts/datasheet.tcl from the sign-off run in a checkout of commit $commit, $tree. Edit the script, not this file.
 .. ===========================================================================
-.. Generated by scripts/datasheet.tcl from the sign-off run of commit $commit,
-.. values file dated $dated. Edit the script, not this file.
+.. datasheet.rst    Etamir datasheet
+.. ===========================================================================
 
 ================
 Etamir datasheet
 ================
 
 "
-    # Description
-    append text [datasheet::heading 1 Description] "
-Etamir is a 10 uA bias current reference for SKY130 whose value is set by a capacitor and a clock instead of a poly resistor. A switched-capacitor resistor clocked at 20 MHz sits at node A, and an error amplifier holds the 0.5 V reference across it by driving the gate line of a cascoded PMOS mirror tree. The tree's 20 uA reference branch feeds node A, and each of four cascoded outputs copies half of it. The switched resistor is built as two equal banks that take turns at node A for one whole CLK period each, and only the rising edges of CLK time the transfers. A StrongARM comparator and a successive-approximation search trim the 7-bit capacitor arrays of both banks against an external 50 kOhm resistor.
+    # Design
+    append text [datasheet::heading "1 Design"] \
+"Etamir is a 10 uA bias current reference macro for SKY130 whose current is set by a capacitor and a clock instead of a poly resistor. A switched-capacitor resistor of two equal banks sits at node A. A toggle stage divides CLK by two on its rising edges, and each bank in turn joins node A for one whole CLK period while the other is grounded. An error amplifier holds node A at VREF by driving the gate line of a cascoded PMOS mirror tree, whose 20 uA reference branch carries the current that the banks take away, and each of the four outputs copies half of it.
 
 ::
 
     Iout = VREF * Cs * f / (2 (1 - Cs / (2 (CB + Cs))))
 
-Cs is the capacitance of one bank at the trim code, f the CLK frequency and CB the 10 pF shunt capacitor at node A.
+Cs is the capacitance of one bank at the trim code, f the CLK frequency and CB the 10 pF shunt capacitor at node A. A StrongARM comparator and a successive-approximation search set the 7-bit capacitor code of both banks against a 50 kOhm resistor at IOUT0 (section 5).
 
-"
+The macro contains the following blocks.
+
+" [datasheet::list_table {Block Function} {
+        {etamir_clkgen {Toggle stage on CLK rising edges, series-phase drivers, grounding phases with non-overlap gaps, power-down}}
+        {etamir_scres {Two banks, each with fixed plates and a 7-bit array of identical MIM unit cells, every cell with its own series and grounding switch, and a half unit}}
+        {etamir_ota {PMOS-input two-stage Miller OTA with a PMOS driver from AVDD and a wake-up boost}}
+        {etamir_mirror {Reference branch, four cascoded outputs, cascode bias and power-down}}
+        {etamir_comparator {PMOS-input StrongARM with an output latch, behind two identical RC filters}}
+        {{etamir_levelup, etamir_leveldown} {DVDD to AVDD and AVDD to DVDD level shifters}}
+        {etamir_trim {Successive-approximation search in SystemVerilog (rtl/etamir_trim.sv), DVDD}}
+    }] \
+"The array etamir_scres is drawn in Magic, and every testbench of the core simulates its extracted netlist in place of its schematic. Every other block is simulated as its schematic with junction areas and estimated wire loads, which is why the sign-off reports the core's rows as met on the schematic. The sign-off's checks of the drawn array reported the following.
+
+" [datasheet::list_table {Check Result} [list \
+        [list DRC [join [datasheet::items $arrayReport drc] {, }]] \
+        [list LVS [join [datasheet::items $arrayReport lvs] {, }]] \
+        [list Extraction [join [datasheet::items $arrayReport pex] {, }]]]]
+
     # Pins
-    append text [datasheet::heading 2 Pins] "
-The macro has the following pins. Digital pins are DVDD-level.
+    append text [datasheet::heading "2 Pins"] \
+"The macro has the following pins. Digital pins are at DVDD level, and the core shifts them to AVDD where a PMOS gate sees them.
 
 " [datasheet::list_table {Pin Direction Description} {
         {AVDD supply {Analog supply, 1.62 to 1.98 V}}
-        {DVDD supply {Trim logic supply, 1.62 to 1.98 V, independent of AVDD}}
-        {VSS supply {Common ground}}
-        {VREF input {0.5 V reference, high impedance}}
-        {CLK input {20 MHz clock, only its rising edges time the switched resistor}}
-        {PD_N input {Power-down, active low, also resets the trim logic}}
+        {DVDD supply {Trim logic supply, 1.8 V, taken as 1.62 to 1.98 V and independent of AVDD}}
+        {VSS supply {Common ground, one substrate connection}}
+        {VREF input {0.5 V reference, high impedance (OTA gate and comparator filter)}}
+        {CLK input {20 MHz clock, whose rising edges alone time the switched resistor}}
+        {PD_N input {Power-down, active low, which also resets the trim logic}}
         {TRIM_WORD[6:0] input {Code applied while TRIM_START is low}}
         {TRIM_START input {High runs one search, low returns to TRIM_WORD}}
         {TRIM_DONE output {High when the search has finished, while TRIM_START stays high}}
         {TRIM_CODE[6:0] output {Code now applied, read back for fusing}}
         {{IOUT0 to IOUT3} output {10 uA sourcing outputs, 0.2 to 1.0 V}}
-    } {20 12 68}] "
-"
-    # Operating conditions
-    set cornerRows {}
-    foreach corner [dict get $config corner] {
-        set passives [expr {[dict exists $corner res] ? "res [dict get $corner res], cap [dict get $corner cap]" : "nominal"}]
-        lappend cornerRows [list [dict get $corner name] [dict get $corner process] \
-            [dict get $corner vdd] [dict get $corner temp] $passives]
-    }
-    append text [datasheet::heading 3 {Operating conditions}] "
-The macro is specified over the following conditions.
-
-" [datasheet::list_table {Parameter Minimum Typical Maximum Unit} {
-        {AVDD 1.62 1.8 1.98 V}
-        {DVDD 1.62 1.8 1.98 V}
-        {Temperature -40 27 105 C}
-        {{CLK frequency} {} 20 {} MHz}
-        {{CLK duty cycle} 40 50 60 %}
-        {VREF {} 0.5 {} V}
-        {{Output voltage} 0.2 {} 1.0 V}
-        {{Trim resistor, IOUT0 to VSS, during trim only} {} 50 {} kOhm}
-    } {44 14 14 14 14}] "
-Every figure in this datasheet was taken at the sign-off corners below.
-
-" [datasheet::list_table {Corner Process {AVDD (V)} {Temperature (C)} {Resistors and capacitors}} $cornerRows] "
-"
-    # Characteristics
-    set tableRows {}
-    foreach row $rows {
-        lappend tableRows [datasheet::row_cells $row]
-    }
-    set arrayTable {}
-    foreach row $arrayRows {
-        lappend arrayTable [datasheet::row_cells $row]
-    }
-    set header {Row Limit Figure Unit {Worst at} Source Status}
-    append text [datasheet::heading 4 {Electrical characteristics}] "
-Every figure below comes from the whole sign-off run of commit $commit, whose values file is dated $dated. Each row gives its worst figure over the corners, the settings where it was found, and its source. Every bench of the core simulates the extracted layout of the drawn array etamir_scres in place of its schematic, and every other block is simulated as its schematic. A row marked model is judged on the real-number model or the trim logic, and a row marked routed logic on the trim logic's routed layout.
-
-4.1 Core
---------
-
-The rows of the macro's configuration are listed below.
-
-" [datasheet::list_table $header $tableRows {30 12 10 7 17 12 12}] "
-4.2 Drawn array
----------------
-
-The drawn array has its own configuration, with DRC, LVS and the following row on its extracted layout.
-
-" [datasheet::list_table $header $arrayTable {30 12 10 7 17 12 12}] "
-"
-    set unmet {}
-    foreach row [concat $rows $arrayRows] {
-        if {[dict get $row reason] ne ""} {
-            set best [expr {[dict get $row figure] eq "" ? "not measured" : "[dict get $row figure] [dict get $row unit]"}]
-            lappend unmet [list [dict get $row about] $best [dict get $row reason]]
-        }
-    }
-    set parts {}
-    dict for {key reason} $pending {
-        if {[string first : $key] < 0} {
-            lappend parts [list $key $reason]
-        }
-    }
-    append text "4.3 Unmet rows
---------------
-
-"
-    if {$unmet eq ""} {
-        append text "Every row of the specification is met.\n\n"
-    } else {
-        append text "The following rows are not met yet and stand open in the sign-off's pending list. No release is cut while one stands.
-
-" [datasheet::list_table {Row {Best figure} Reason} $unmet {35 15 50}] "
-"
-    }
-    if {$parts ne ""} {
-        append text "The following parts of the specification are not built yet.
-
-" [datasheet::list_table {Part Reason} $parts {25 75}] "
-"
-    }
+    }]
 
     # Clock and reference
-    set duty [datasheet::row_of $rows duty_shift]
-    append text [datasheet::heading 5 {Clock and reference}] "
-The output current is proportional to the CLK frequency and to VREF, so both must be as accurate as the application needs after trim. The tolerance of the crystal that drives CLK adds directly to the output error, and a VREF error of 1 mV moves every output by 0.2%.
+    append text [datasheet::heading "3 Clock and reference"] \
+"The output current follows VREF and the CLK frequency, so the trimmed accuracy holds for the VREF and CLK at which the part was trimmed. CLK must run at 20 MHz with a duty cycle from 40 to 60%. Only its rising edges time the transfers, and in the sign-off run output 0 moved by [lindex $duty 2] [lindex $duty 3] at worst between 40, 45, 55 and 60% duty against 50% ([lindex $duty 4], [lindex $duty end]).
 
-CLK must run at 20 MHz with a duty cycle from 40 to 60%. Only its rising edges time the switched resistor, so in the sign-off run output 0 moved by at most [$n [expr {abs([dict get $duty figure])}]]% between 40 and 60% duty against 50% (worst at [dict get $duty where]).
-
-VREF must be 0.5 V. Its pin is a high-impedance input that reaches the error amplifier's gate and the comparator's filter. Every testbench drives it through 1 kOhm with 10 pF on the pin, and the same source impedance is recommended.
+VREF must be 0.5 V. The pin is high impedance, and every testbench drives it from a 0.5 V source through 1 kOhm with 10 pF on the pin, which is the source impedance that the figures of this datasheet assume. CLK and the digital pins were driven from DVDD-level sources through 100 Ohm with 1 ns edges.
 
 "
+    # Characteristics
+    set header {Row Limit Worst Unit Where Least Greatest Status}
+    append text [datasheet::heading "4 Electrical characteristics"] \
+"Every figure in this section is quoted as written from spec/table.md and spec/values.csv of the sign-off run. The run ended with the verdict [dict get $report verdict] for etamir and [dict get $arrayReport verdict] for etamir_scres. The corners are tt (typical, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 105 C, resistors and capacitors low). Each row gives its worst figure with the corner and settings where it was found, and a stretch row gates nothing.
+
+"
+    foreach name {etamir etamir_scres} entry [list $report $arrayReport] {
+        if {[dict get $entry not_run] ne ""} {
+            append text "The report of $name lists as not run: [join [dict get $entry not_run] {, }].\n\n"
+        }
+    }
+    append text [datasheet::heading "4.1 Macro" -] \
+"The macro's configuration holds the following rows.
+
+" [datasheet::list_table $header $rows] [datasheet::heading "4.2 Drawn array" -] \
+"The drawn array's configuration holds the following rows, taken on its extracted netlist.
+
+" [datasheet::list_table $header $arrayRows] \
+"The half unit read as follows at each corner.
+
+" [datasheet::list_table {Row Where Value Unit Netlist} [datasheet::value_rows $halfValues]]
+
     # Trim
-    set codes {}
-    foreach corner $datasheet::corners {
-        lappend codes "[dict get $searched $corner] at $corner"
-    }
-    append text [datasheet::heading 6 {Trim procedure}] "
-The output is trimmed once in production at 27 C and AVDD of 1.8 V, and the code is then fused. The steps are as follows.
+    set pickedRows [lmap corner [dict keys $picked] {
+        concat $corner [dict get $picked $corner]
+    }]
+    append text [datasheet::heading "5 Trim"] [datasheet::heading "5.1 Procedure" -] \
+"The output is trimmed once in production at 27 C with AVDD at 1.8 V, and the code is then fused. The steps are as follows.
 
-#. Connect a 50 kOhm precision resistor from IOUT0 to VSS.
-#. With the macro powered and PD_N high, raise TRIM_START.
-#. Wait for TRIM_DONE, which rises 4096 CLK cycles (205 us) after TRIM_START.
-#. Read TRIM_CODE. Reject the part if the code is 0 or 127, because a search that ends at either end of the range means an open or shorted trim resistor.
-#. Fuse the code, and apply it as TRIM_WORD with TRIM_START held low.
+#. Connect a 50 kOhm precision resistor from IOUT0 to VSS, and keep AVDD ripple below 10 mV p-p until TRIM_DONE rises.
+#. With PD_N high and CLK running, raise TRIM_START.
+#. Wait for TRIM_DONE, which rises about $cycles CLK cycles ([format %.0f [datasheet::microseconds $cycles]] us) after TRIM_START.
+#. Read TRIM_CODE, and reject the part if the code is 0 or 127.
+#. Fuse the code, then lower TRIM_START and apply the code on TRIM_WORD.
 
-AVDD ripple must stay below 10 mV p-p during trim. Ripple at IOUT0 reaches the comparator, whose input filters pass it below about 160 kHz, so a single strobe could otherwise decide a code wrongly by about three steps.
+The search (rtl/etamir_trim.sv) passes TRIM_START through a two-stage synchroniser, switches the half unit out and waits [dict get $waits FIRST_WAIT] CLK cycles ([datasheet::microseconds [dict get $waits FIRST_WAIT]] us) before its first decision, so a search started at power-down release decides on a settled loop. From bit 6 down it then sets each bit, waits [dict get $waits BIT_WAIT] cycles ([datasheet::microseconds [dict get $waits BIT_WAIT]] us), strobes the comparator once and clears the bit if IOUT0 x 50 kOhm is above VREF. After the seventh decision TRIM_DONE rises and the half unit switches back in, so the search rounds instead of truncating. The trimmed current is VREF / 50 kOhm, whatever the spread of the capacitors, the clock and the mirror.
 
-The search picks the code at which IOUT0 x 50 kOhm is nearest VREF, so the trimmed current is VREF / 50 kOhm whatever the spread of the capacitors, the clock and the mirror. In the sign-off run the searched codes were [join $codes {, }].
+No corner needs a code at either end of the range, so a search that ends at code 0 or 127 means an open or shorted trim resistor. AVDD ripple reaches the comparator through IOUT0, and above 10 mV p-p it can move a decision by about three steps (Etamir design review, finding R19).
 
-"
-    append text [datasheet::heading 7 {Trim range}] "\n"
-    if {$codeplot} {
-        append text "The following plot gives output 0 against the trim code at each corner, from the real-number model's parameters fitted in the sign-off run, with the half unit in.
+" [datasheet::heading "5.2 Trim at the sign-off corners" -] \
+"In the sign-off run the trim testbench fitted the real-number model at each corner and mismatch sample from runs of that sample's own core, searched on the model with the search logic, and applied the picked code to the transistors. The following table gives the picked code and output 0 at that code on the transistors, from the trim testbench's log at each corner.
 
-" [datasheet::image $plots/code.png "output current against trim code"] "
-"
-    } else {
-        append text "The plot of output against trim code is not drawn, because the trim bench of this run printed no fitted model parameters.
+" [datasheet::list_table {Corner Code {IOUT0 (uA)}} $pickedRows] \
+"The values file of the run gives the trimmed rows at every corner and sample as follows.
 
-"
-    }
+" [datasheet::list_table {Row Where Value Unit Netlist} [datasheet::value_rows $trimValues]] \
+"The plot gives output 0 against the code with the half unit in, as the model fitted at each corner gives it, with the transistors' output at the picked code.
+
+" [datasheet::image $plots/code.png "IOUT0 against trim code"] \
+[datasheet::heading "5.3 Full trim on transistors" -] \
+"A full trim at typical, with the SystemVerilog search driving the transistor core, is recorded in doc/full_trim.txt ([dict get $fullTrim generator]). The record reads as follows.
+
+" [datasheet::list_table {Item Value} [list \
+        [list Commit [dict get $fullTrim commit]] \
+        [list Corner [dict get $fullTrim corner]] \
+        [list {Code found} [dict get $fullTrim code]] \
+        [list {Code picked by the model} [dict get $fullTrim model_code]] \
+        [list {IOUT0 (uA)} [dict get $fullTrim iout_ua]] \
+        [list {Error against 10 uA (%)} [dict get $fullTrim error_pct]] \
+        [list Verdict [dict get $fullTrim verdict]] \
+        [list {CPU minutes} [dict get $fullTrim cpu_minutes]] \
+        [list Command "``[dict get $fullTrim run]``"]]]
 
     # Wake-up
-    set wake [datasheet::row_of $rows wakeup]
-    append text [datasheet::heading 8 Wake-up] "
-After PD_N rises every output settles to within 1% of its final value in at most [dict get $wake figure] us (worst at [dict get $wake where]). The following plot shows IOUT0 of the wake-up testbench at each corner, untrimmed at code 64, with the outputs at 1.0 V.
+    append text [datasheet::heading "6 Wake-up"] \
+"After PD_N rises every output settles to within 1% of its final value in at most [lindex $wake 2] [lindex $wake 3] ([lindex $wake 4], [lindex $wake end]). The plot gives IOUT0 of the wake testbench at each corner and output voltage, at code 64 with CLK already running.
 
-" [datasheet::image $plots/wake.png "IOUT0 after power-down release"] "
-"
+" [datasheet::image $plots/wake.png "IOUT0 after PD_N rises"]
+
     # Drift
-    set driftRows {}
-    foreach corner $datasheet::corners {
-        set values {}
-        foreach point [dict get $drifts $corner points] {
-            lappend values [lindex $point 3]
-        }
-        lappend driftRows [list $corner [$n [tcl::mathfunc::min {*}$values]] \
-            [$n [tcl::mathfunc::max {*}$values]] [$n [dict get $drifts $corner tc]]]
-    }
-    append text [datasheet::heading 9 {Drift with the code held}] "
-With the searched code held, output 0 was measured against its value at 27 C, 1.8 V and 0.5 V at -40 and 105 C, at AVDD of 1.62 and 1.98 V and with the output at 0.2 and 1.0 V. The following table gives the range at each corner and the temperature coefficient by the box method at 1.8 V.
+    append text [datasheet::heading "7 Drift"] \
+"With the code held, the outputs move by at most [lindex $drift 2] [lindex $drift 3] over AVDD of 1.62 to 1.98 V, -40 to 105 C and output voltages of 0.2 to 1.0 V ([lindex $drift 4], [lindex $drift end]). The temperature coefficient of the trimmed output by the box method is at most [lindex $box 2] [lindex $box 3] ([lindex $box 4], [lindex $box end]). The drift testbench takes its code from the model fitted at 27 C and 1.8 V, as a code fused at test serves the part in the field. The kit's MIM model has no temperature coefficient, so these figures leave out the capacitors' own drift (section 12).
 
-" [datasheet::list_table {Corner {Least (%)} {Greatest (%)} {Temperature coefficient (ppm/C)}} $driftRows] "
-The kit's MIM capacitor model has no temperature coefficient, so these figures leave out any temperature drift of the real capacitors, to which the output is directly proportional.
+The plot gives every output against its value at 27 C, 1.8 V and 0.5 V, as the drift testbench printed it. Solid lines are at AVDD of 1.62 V and dashed lines at 1.98 V, and round points have the output at 0.2 V and square points at 1.0 V.
 
-The following plot shows each condition, with solid lines at AVDD of 1.62 V, dashed lines at 1.98 V, round points at 0.2 V and square points at 1.0 V out.
+" [datasheet::image $plots/drift.png "output drift against temperature"]
 
-" [datasheet::image $plots/drift.png "drift of IOUT0 over temperature"] "
-"
     # Supply rejection
-    set supplyRows {}
-    foreach corner $datasheet::corners {
-        lappend supplyRows [list $corner [$n [dict get $supplies $corner sweep]] \
-            [$n [dict get $supplies $corner 10e6]] [$n [dict get $supplies $corner 20e6]]]
-    }
-    append text [datasheet::heading 10 {Supply rejection}] "
-The outputs reject AVDD ripple because the error amplifier's PMOS driver ties the gate line to AVDD above the loop's bandwidth. The following table gives the worst output's ripple for 100 mV p-p of AVDD ripple, from a sweep of the averaged loop from 10 kHz to 2 MHz and from clocked transients of the core at 10 and 20 MHz. The specification's limit is 2% p-p.
+    append text [datasheet::heading "8 Supply rejection"] \
+"For 100 mV p-p of AVDD ripple from 10 kHz to 20 MHz every output moves by at most [lindex $supply 2] [lindex $supply 3] ([lindex $supply 4], [lindex $supply end]). The error amplifier's PMOS driver ties the gate line to AVDD above the loop's bandwidth, so the ripple does not reach the outputs' V_GS. The plot gives output 0 from the supply testbench's .ac sweep of the averaged loop from 10 kHz to 2 MHz, with the clocked core's transients at 10 and 20 MHz as points, at code [dict get $supplySettings code] with the outputs at [dict get $supplySettings vout_v] V.
 
-" [datasheet::list_table {Corner {Sweep, 10 kHz to 2 MHz (% p-p)} {10 MHz (% p-p)} {20 MHz (% p-p)}} $supplyRows] "
-A clocked transient at 10 kHz and tt (``make supply-slow``) gave [$n $slow]% p-p. The plot below shows output 0 of the sweep with the clocked points.
+" [datasheet::image $plots/supply.png "IOUT0 ripple against AVDD ripple frequency"]
 
-" [datasheet::image $plots/supply.png "output ripple against AVDD ripple frequency"] "
-"
     # Noise
-    set noiseRows {}
-    foreach corner $datasheet::corners {
-        set values [dict get $noises $corner]
-        lappend noiseRows [list $corner [$n [dict get $values noise_1k_pa]] \
-            [$n [dict get $values noise_10k_pa]] [$n [dict get $values noise_100k_pa]] \
-            [$n [dict get $values noise_1k_1meg_na_rms]] \
-            [$n [expr {0.1 * [dict get $values noise_1k_1meg_na_rms] / $datasheet::target}]]]
-    }
-    append text [datasheet::heading 11 {Noise estimate}] "
-The noise of this clocked loop cannot be simulated directly, because ngspice has no periodic noise analysis. The figures below are an estimate from a .noise analysis of the averaged loop, in which a kit poly resistor of the switched resistor's DC value stands in for the banks, with each output at 0.5 V. The estimate assumes that the switched-capacitor resistor makes the thermal noise of the resistor it replaces, and it leaves out noise folded from around the 20 MHz clock. They come from $noiseRun, and each is the worst output.
+    append text [datasheet::heading "9 Noise estimate"] \
+"The figures below are an estimate. ngspice has no periodic noise analysis, so they come from a .noise analysis of the averaged loop, in which a kit poly resistor of the banks' DC value stands in for the switched-capacitor resistor and is taken to make its thermal noise. Noise folded down from around the 20 MHz clock is left out. The sign-off does not run this testbench. The figures are those of the Etamir design notes (section 5), from ``signoff sim signoff/etamir.toml noise`` at each corner on commit 4852fc9, at code 64 with the outputs at 0.5 V, and every output gave the same figures.
 
-" [datasheet::list_table {Corner {1 kHz (pA/sqrt(Hz))} {10 kHz (pA/sqrt(Hz))} {100 kHz (pA/sqrt(Hz))} {1 kHz to 1 MHz (nA rms)} {1 kHz to 1 MHz (% of 10 uA)}} $noiseRows] "
-"
-    # Departure
-    append text [datasheet::heading 12 {Departure from the specification}] "
-The specification gives the switched-capacitor resistor a fixed part of 1.6 pF. Each bank of this design has 1.2 pF of fixed plates, plus the wiring and switch capacitance of its plate node. With two banks each bank leaves node A carrying its peak while the loop holds its average, so a bank needs 1.844 pF instead of 2.0 pF, and the drawn array's parasitic capacitance lowers the fixed part needed further. With 1.6 pF the search code at cap high would fall below zero. The reason is given in the Etamir design review (findings R15 and R20) and in the Etamir design notes (section 2.2). The trimmed rows keep their limits of 1%.
+" [datasheet::list_table {Corner {1 kHz (pA/sqrt(Hz))} {10 kHz (pA/sqrt(Hz))} {100 kHz (pA/sqrt(Hz))} {1 kHz to 1 MHz (nA rms)}} {
+        {tt 10.01 7.44 9.962 8.64}
+        {slow_cold 10.69 7.839 10.88 9.004}
+        {fast_hot 9.264 6.917 8.685 7.898}
+    }]
 
-"
     # Area
-    append text [datasheet::heading 13 {Area and layout}] "
-The drawn array etamir_scres measures [format %.1f $width] by [format %.1f $height] um, [datasheet::grouped $area] um^2 ($areaSource). The macro's full layout is not drawn, so no macro area is given. The schematics of the other blocks hold [datasheet::grouped $otherMim] um^2 of MIM plates, of which CB takes [datasheet::grouped $cbMim] um^2, and their transistors are not placed yet.
+    append text [datasheet::heading "10 Area and layout"] \
+"The drawn array etamir_scres measures [format %.1f $width] by [format %.1f $height] um, [datasheet::grouped $area] um^2 as the sign-off's LVS check reports it. The other blocks are not drawn yet, so the area of the whole macro is not known. The picture shows the array from the GDS that the build writes, with the fixed plates in blocks at both ends and the unit cells between them.
 
-The following picture shows the drawn array.
+" [datasheet::image etamir_scres_layout.png "layout of etamir_scres"]
 
-" [datasheet::image $plots/layout.png "layout of etamir_scres"]
+    # Open items
+    append text [datasheet::heading "11 Unmet rows and open items"]
+    if {$unmet eq ""} {
+        append text "Every row of both configurations is met in the sign-off run.\n\n"
+    } else {
+        append text "The following rows are not met in the sign-off run, each with its figure as the run gives it.\n\n" \
+            [datasheet::list_table $header $unmet]
+    }
+    if {$pending ne ""} {
+        append text "The following items stand open in signoff/pending, quoted as written. No release is cut while one stands.\n\n" \
+            [datasheet::list_table {Item Reason} $pending]
+    }
+
+    # Departures
+    append text [datasheet::heading "12 Departure from the specification and caveats"] \
+"The specification gives the switched-capacitor resistor a fixed part of 1.6 pF, a value set for a single bank that needs 2.0 pF. With two banks each bank leaves node A carrying the top of the sawtooth while the loop holds its average, so a bank needs 1.844 pF, and with 1.6 pF fixed the code for 10 uA at cap high would fall below zero. Each bank therefore has 16 fixed plates of 6.09 um, 1.50 pF at tt with the plate node's wiring, which keeps the trim range centred (Etamir design review, finding R15, and Etamir design notes, section 6.2). The trimmed rows keep their limits.
+
+The kit's MIM model has no temperature coefficient, so no simulated figure includes the drift of the capacitors themselves. The output is proportional to Cs, so any temperature coefficient of the real MIM capacitors adds directly to the drift of section 7.
+"
     return $text
 }
 
 # ----------------------------------------------------------------------------
-# Command line
+# Generation
 # ----------------------------------------------------------------------------
+proc datasheet::generate {checkout} {
+    variable root
+    variable corners
+    set build [file join $checkout build signoff]
+    set spec [file join $build etamir spec]
+    set arraySpec [file join $build etamir_scres spec]
+    # Sign-off outputs
+    set rows [datasheet::table [file join $spec table.md]]
+    set arrayRows [datasheet::table [file join $arraySpec table.md]]
+    set report [datasheet::report [file join $build etamir report.json]]
+    set arrayReport [datasheet::report [file join $build etamir_scres report.json]]
+    set trimValues [datasheet::values_of [datasheet::values [file join $spec values.csv]] \
+        {trimmed_output trimmed_output_mismatch model_agreement search_accuracy}]
+    set halfValues [datasheet::values_of [datasheet::values [file join $arraySpec values.csv]] \
+        half_unit]
+    lassign [datasheet::revision $checkout] commit dirty
+
+    # Records of the project
+    set fullTrim [datasheet::full_trim [file join $root doc full_trim.txt]]
+    set waits [datasheet::waits [file join $root rtl etamir_trim.sv]]
+    set pending [datasheet::pending [file join $root signoff pending]]
+
+    # Run folders at each corner
+    set curves [dict create]
+    set picked [dict create]
+    set traces [dict create]
+    set drifts [dict create]
+    set sweeps [dict create]
+    set clocked [dict create]
+    foreach corner $corners {
+        set folder [datasheet::run [file join $spec trim] $corner]
+        dict set curves $corner [datasheet::curve \
+            [datasheet::parameters [file join $folder model parameters.svh]]]
+        dict set picked $corner [datasheet::trimmed [file join $folder command.log]]
+
+        foreach folder [datasheet::runs [file join $spec wake] $corner] {
+            set label "$corner[string map {_ " "} [string range [file tail $folder] [string length $corner] end]]"
+            dict set traces $folder [list $corner $label \
+                [datasheet::wake_trace [file join $folder wake.txt] 20]]
+        }
+
+        set folder [datasheet::run [file join $spec drift] $corner]
+        dict set drifts $corner [datasheet::drift [datasheet::text [file join $folder command.log]]]
+
+        set folder [datasheet::run [file join $spec supply] $corner]
+        set log [datasheet::text [file join $folder command.log]]
+        dict set sweeps $corner [datasheet::sweep [file join $folder sweep.txt] [file join $folder sweep.log]]
+        dict set clocked $corner [datasheet::clocked $log]
+        if {$corner eq "tt"} {
+            set supplySettings [model::figures $log {code vout_v} {code}]
+        }
+    }
+
+    # Plots
+    set work [file join $root build datasheet]
+    set plots [file join $root doc plots]
+    file mkdir $work $plots
+    datasheet::plot_code $work [file join $plots code.png] $curves $picked
+    datasheet::plot_wake $work [file join $plots wake.png] $traces
+    datasheet::plot_drift $work [file join $plots drift.png] $drifts
+    datasheet::plot_supply $work [file join $plots supply.png] $sweeps $clocked
+    lassign [datasheet::layout [file join $checkout build layout etamir_scres.gds] \
+        [file join $root doc etamir_scres_layout.png]] width height
+
+    set output [file join $root doc datasheet.rst]
+    datasheet::write $output [datasheet::document [dict create \
+        commit $commit dirty $dirty rows $rows arrayRows $arrayRows \
+        report $report arrayReport $arrayReport trimValues $trimValues halfValues $halfValues \
+        picked $picked waits $waits fullTrim $fullTrim pending $pending \
+        unmet [datasheet::unmet [concat $rows $arrayRows]] \
+        supplySettings $supplySettings width $width height $height \
+        area [datasheet::figure $arrayReport etamir_scres.area_um2] plots plots]]
+    return $output
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {datasheet::generate [datasheet::options $argv]} message]} {
+    set checkout $datasheet::root
+    if {[llength $argv] == 2 && [lindex $argv 0] eq "--checkout"} {
+        set checkout [file normalize [lindex $argv 1]]
+    } elseif {[llength $argv] != 0} {
+        puts stderr "usage: tclsh scripts/datasheet.tcl ?--checkout DIR?"
+        exit 2
+    }
+    if {[catch {datasheet::generate $checkout} message]} {
         puts stderr "datasheet.tcl: $message"
         exit 1
     }
