@@ -490,33 +490,43 @@ plot [join $plots ", \\\n    "]
 "
 }
 
+# Drift points as gnuplot data: one index for each AVDD from the lowest,
+# one block for each output, each block in rising temperature with the
+# drift and a point type, round at the lowest output voltage, else square
+proc datasheet::drift_data {points} {
+    set supplies [lsort -real -unique [lmap point $points {lindex $point 1}]]
+    set outputs [lsort -integer -unique [lmap point $points {lindex $point 2}]]
+    set low [tcl::mathfunc::min {*}[lmap point $points {lindex $point 3}]]
+    set text ""
+    foreach avdd $supplies {
+        foreach output $outputs {
+            set block ""
+            foreach point [lsort -index 0 -real $points] {
+                lassign $point temp supply number vout current drift
+                if {$supply == $avdd && $number == $output} {
+                    append block "$temp $drift [expr {$vout == $low ? 7 : 5}]\n"
+                }
+            }
+            if {$block ne ""} {
+                append text "$block\n"
+            }
+        }
+        append text "\n"
+    }
+    return [list [llength $supplies] $text]
+}
+
 # Lines from -40 to 105 C for each AVDD and output, dashed at the higher
-# AVDD, round points at the lower output voltage
+# AVDD
 proc datasheet::plot_drift {work png drifts} {
     variable colours
     set plots {}
     dict for {corner points} $drifts {
-        set supplies [lsort -real -unique [lmap point $points {lindex $point 1}]]
-        set low [tcl::mathfunc::min {*}[lmap point $points {lindex $point 3}]]
-        set text ""
-        foreach avdd $supplies {
-            foreach output [lsort -integer -unique [lmap point $points {lindex $point 2}]] {
-                foreach point [lsort -index 0 -real $points] {
-                    lassign $point temp supply number vout current drift
-                    if {$supply == $avdd && $number == $output} {
-                        append text "$temp $drift [expr {$vout == $low ? 7 : 5}]\n"
-                    }
-                }
-                append text "\n"
-            }
-            append text "\n"
-        }
+        lassign [datasheet::drift_data $points] supplies text
         datasheet::write $work/drift_$corner.dat $text
-        set index 0
-        foreach avdd $supplies {
+        for {set index 0} {$index < $supplies} {incr index} {
             set title [expr {$index ? "notitle" : "title '$corner'"}]
             lappend plots "'$work/drift_$corner.dat' index $index using 1:2:3 with linespoints pt variable dt [expr {$index + 1}] lc rgb '[dict get $colours $corner]' $title"
-            incr index
         }
     }
     datasheet::gnuplot $work drift "set output '$png'

@@ -273,6 +273,13 @@ check "a drift log whose conditions and drifts disagree fails" {
     expect_error "*garbled figure*" {datasheet::drift "${cold}iout_drift_pct = nan%\n"}
 }
 
+check "drift plot data runs from cold to hot, lower AVDD first, in either order" {
+    set points {{105 1.98 2 1.0 10.04 0.40} {-40 1.62 0 0.2 9.99 -0.14} {105 1.62 0 0.2 10.03 0.23} {-40 1.98 2 1.0 10.05 0.43}}
+    set expected "-40 -0.14 7\n105 0.23 7\n\n\n-40 0.43 5\n105 0.40 5\n\n\n"
+    expect_equal [datasheet::drift_data $points] [list 2 $expected]
+    expect_equal [datasheet::drift_data [lreverse $points]] [list 2 $expected]
+}
+
 check "the sweep is output 0 in % p-p for 100 mV of AVDD" {
     write_file $sheetDir/sweep.txt " frequency magnitude0 magnitude1\n 1.0e4 1.0e-6 3.0e-6\n 1.0e5 -2.0e-6 3.0e-6\n"
     write_file $sheetDir/sweep.log "No. of Data Rows : 1\nidc0_ua = 10.0\nidc1_ua = 5.0\n"
