@@ -80,7 +80,7 @@ In the same run `signoff run signoff/etamir_scres.toml` ended SIGNOFF PASS: DRC 
 
 The whole `.ci/run` took 25.9 minutes and 171 CPU minutes (10,152 s of user and 134 s of system time) on 8 cores. That is over the 100 CPU minutes that a 2-core machine needs to stay well inside CI's 120 minutes. doc/design_notes.rst (section 4) gives the split by bench.
 
-The trim logic rtl/etamir_trim.sv is a successive-approximation search in SystemVerilog: TRIM_START through a two-stage synchroniser, the first decision 1024 CLK cycles after the start and one every 512 cycles after it, one comparator strobe per bit, the half unit out during the search and in after it, and TRIM_WORD applied while TRIM_START is low. model/etamir.sv is the real-number model of the macro around it. The logic bench (benches/logic.tcl) checks the search on the model, including the power-up cases, stuck comparators and an aborted search, and the flow bench (benches/flow.tcl) takes the logic through the stock OpenROAD flow on sky130hd.The logic bench's corner parameter sets are typed in from the trim bench's fits of commit 15decb3.
+The trim logic rtl/etamir_trim.sv is a successive-approximation search in SystemVerilog: TRIM_START through a two-stage synchroniser, the first decision 1024 CLK cycles after the start and one every 512 cycles after it, one comparator strobe per bit, the half unit out during the search and in after it, and TRIM_WORD applied while TRIM_START is low. model/etamir.sv is the real-number model of the macro around it. The logic bench (benches/logic.tcl) checks the search on the model, including the power-up cases, stuck comparators and an aborted search, and the flow bench (benches/flow.tcl) takes the logic through the stock OpenROAD flow on sky130hd. The logic bench's corner parameter sets are typed in from the trim bench's fits of commit 15decb3.
 
 ## 3 Use
 
