@@ -735,7 +735,7 @@ No corner needs a code at either end of the range, so a search that ends at code
 
     # Drift
     append text [datasheet::heading "7 Drift"] \
-"With the code held, the outputs move by at most [lindex $drift 2] [lindex $drift 3] over AVDD of 1.62 to 1.98 V, -40 to 105 C and output voltages of 0.2 to 1.0 V ([lindex $drift 4], [lindex $drift end]). The temperature coefficient of the trimmed output by the box method is at most [lindex $box 2] [lindex $box 3] ([lindex $box 4], [lindex $box end]). The drift testbench takes its code from the model fitted at 27 C and 1.8 V, as a code fused at test serves the part in the field. The kit's MIM model has no temperature coefficient, so these figures leave out the capacitors' own drift (section 12).
+"With the code held, the worst change of an output over AVDD of 1.62 to 1.98 V, -40 to 105 C and output voltages of 0.2 to 1.0 V is [lindex $drift 2] [lindex $drift 3] ([lindex $drift 4], [lindex $drift end]). The worst temperature coefficient of the trimmed output by the box method is [lindex $box 2] [lindex $box 3], at [lindex $box 4], and the sign-off gives that row as [lindex $box end]. The drift testbench takes its code from the model fitted at 27 C and 1.8 V, as a code fused at test serves the part in the field. The kit's MIM model has no temperature coefficient, so these figures leave out the capacitors' own drift (section 12).
 
 The plot gives every output against its value at 27 C, 1.8 V and 0.5 V, as the drift testbench printed it. Solid lines are at AVDD of 1.62 V and dashed lines at 1.98 V, and round points have the output at 0.2 V and square points at 1.0 V.
 
