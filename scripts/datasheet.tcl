@@ -176,7 +176,7 @@ proc datasheet::full_trim {path} {
         if {$line eq "" || [string match "#*" $line]} {
             continue
         }
-        if {![regexp {^([a-z_]+)\s*=\s*(\S.*)$} $line -> name value]} {
+        if {![regexp {^([a-z_][a-z0-9_]*)\s*=\s*(\S.*)$} $line -> name value]} {
             error "$path has a garbled line: $line"
         }
         if {[dict exists $record $name]} {
