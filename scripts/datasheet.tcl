@@ -714,7 +714,7 @@ No corner needs a code at either end of the range, so a search that ends at code
 
 " [datasheet::image $plots/code.png "IOUT0 against trim code"] \
 [datasheet::heading "5.3 Full trim on transistors" -] \
-"A full trim at typical, with the SystemVerilog search driving the transistor core, is recorded in doc/full_trim.txt ([dict get $fullTrim generator]). The record reads as follows.
+"A full trim at typical, with the SystemVerilog search driving the transistor core, is recorded in doc/full_trim.txt. The record was [dict get $fullTrim generator], and it reads as follows.
 
 " [datasheet::list_table {Item Value} [list \
         [list Commit [dict get $fullTrim commit]] \
