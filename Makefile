@@ -35,7 +35,7 @@ signoff:
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-check: build test signoff
+check: build test signoff datasheet
 
 # ----------------------------------------------------------------------------
 # Designer targets

@@ -403,7 +403,7 @@ The handover now moves 0.018 to 0.027 ns over temperature and AVDD and the groun
 6.5 Start-up benches, step accuracy and cost
 --------------------------------------------
 
-**Start-up runs at 1 ns.** The start and late-clock decks stepped at 1 ns, which the notes above judged close enough for rows that span 7.5 to 12.5 uA. A 30 us start run at slow_cold with output 0's microsecond means printed showed the output wandering between 7.4 and 10.6 uA from 15 to 30 us, so the 28 to 30 us window that gave 9.76 uA in the whole run on commit 44a9196 could as well have read below the row's 7.5 uA. The same deck at 0.25 ns settled at 11.742 uA by 27 us, the main bench's figure at slow_cold to five digits. Both decks now step at 0.25 ns and end at the first whole microsecond, from 6 us after the ramp or the late clock, where the last two microsecond means of every output agree within 0.02%, and a run still unsettled at 40 or 60 us prints no figure. The late-clock row is taken on the settled output instead of 25 us after the clock. At fast_hot the two decks read 8.926 uA (``signoff sim`` of start and start_late at slow_cold and fast_hot, working tree of commit 0909382).
+**Start-up runs at 1 ns.** The start and late-clock decks stepped at 1 ns, which the notes above judged close enough for rows that span 7.5 to 12.5 uA. A 30 us start run at slow_cold with output 0's microsecond means printed showed the output wandering between 7.4 and 10.6 uA from 15 to 30 us, so the 28 to 30 us window that gave 9.76 uA in the whole run on commit 44a9196 could as well have read below the row's 7.5 uA. The same deck at 0.25 ns settled within 0.02% at 11.742 uA by 27 us, the main bench's figure at slow_cold to five digits. Both decks now step at 0.25 ns and end at the first whole microsecond, from 6 us after the ramp or the late clock, where the last two microsecond means of every output agree within 0.1%, and a run still unsettled at 40 or 60 us prints no figure. The 0.1% is fine against the rows' 7.5 to 12.5 uA and ends the runs sooner than the 0.02% of the clocked rows held to 1%. The late-clock row is taken on the settled output instead of 25 us after the clock. At fast_hot the two decks read 8.926 uA (``signoff sim`` of start and start_late at slow_cold and fast_hot, working tree of commit 0909382).
 
 **Accuracy of the 0.25 ns step.** Clocked decks of the whole run on commit 44a9196 were rerun over 10 us from the same clocked start with other steps (trapezoidal, KLU). At tt, 27 C and 1.8 V (code 58, the trim fixture) the 0.25 ns run settled at 10.0046 uA and the 0.1 ns run at 10.0306 uA, 0.26% higher, and 0.05 ns agreed with 0.1 ns within 0.02% at 5 us. At ss, -40 C and 1.62 V (code 28) the 0.25 ns means drifted between 10.031 and 10.033 uA against 10.024 uA at 0.1 ns, and at ff, -40 C and 1.98 V (code 94) they wandered between 10.006 and 10.019 uA against 9.9649 uA at 0.1 ns, which the rerun at 0.125 ns catches only when the wander exceeds the settling check. Every clocked figure therefore carries a step error of up to about 0.5% of its own, which is not separated from the margins of the trimmed (1%) and drift (1.5%) rows. Gear integration at 0.25 ns read within 0.07% of 0.1 ns at tt, and trapezoidal steps of 0.5 ns with trtol = 20 read within 0.06% at tt but 1.0% high at ff and -40 C. Neither costs less per simulated microsecond, because their step control took as many time points, so 0.25 ns stays.
 
@@ -414,5 +414,7 @@ The handover now moves 0.018 to 0.027 ns over temperature and AVDD and the groun
 - Where the search picks the gain run's code, the trim bench takes the transistors' figure from that run instead of running the same core again. The model then meets the transistors exactly at that code, because its gain was fitted there.
 - The drift bench starts each run with the clocked-to-averaged ratio of the last run at its temperature. With the fit's ratio from 27 C every run at -40 and 105 C after the first at that temperature took 5 us at tt.
 - The offset in the fit takes six bisection trials instead of eight, which brackets the trip point within 40 uV.
+- The offset bench strobes 20 ns into each trial instead of 200 ns and takes eleven trials instead of sixteen, a 10 uV bracket. At tt the sigma of its 30 samples read 0.3842 mV against 0.3855 mV before, and the bench took 60 CPU seconds instead of about 165.
+- At ff a 0.25 ns run's microsecond means can wander by 0.02 to 0.03% without settling. The gain run at fast_hot ran the whole 10 us at 0.25 ns before its rerun at 0.125 ns, which took another 6 us from the start that the 0.25 ns run had used. From the third checkpoint a 0.25 ns run whose unsettled change between microsecond means has not shrunk below 0.9 of the one before now ends there, because a settling loop shrinks it to at most 0.67 (slow_cold). The rerun at 0.125 ns starts from output 0's last mean at 0.25 ns.
 
 The start-up decks at 0.25 ns cost more than at 1 ns (262 and 326 CPU seconds at slow_cold against about 220 and 280).

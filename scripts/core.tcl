@@ -405,6 +405,14 @@ proc core::settled_outputs {folder name header netlist settings length {extra ""
             return -options $options $tail
         }
         puts stderr "run $run is rerun at a [lindex $steps end] step"
+
+        # The rerun starts from output 0's last mean at the coarse step,
+        # which lies within about 0.5% of the fine step's final.
+        set used [expr {$scale eq "" ? $core::ratio : $scale}]
+        set late [lindex [dict get [core::tail_figures $run \
+            [spice::file_text [file join $folder $run.log]] $length] late] 0]
+        set start [core::settled_start $folder ${name}_fine $header $netlist $settings \
+            [expr {$used * $late / [core::averaged_ua $folder $name]}]]
     }
     set figures [dict get $tail outputs]
     foreach figure $wanted {

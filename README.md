@@ -90,7 +90,7 @@ The core at the typical corner, printing its four output currents:
 
     make typical
 
-The test command, which builds the array's layout and the netlist, runs the project's own tests and then `signoff run` on each configuration in signoff/ (.ci/run calls it):
+The test command, which builds the array's layout and the netlist, runs the project's own tests, then `signoff run` on each configuration in signoff/, and last generates the datasheet from that run (.ci/run calls it):
 
     make check
 
