@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all check build layout test signoff typical review supply-slow noise datasheet clean
+.PHONY: all check build layout test signoff typical review supply-slow noise datasheet full-trim clean
 
 all: check
 
@@ -51,6 +51,12 @@ supply-slow:
 # Output current noise of the averaged loop, an estimate from .noise
 noise:
 	$(SIGNOFF) sim signoff/etamir.toml noise
+
+# The search logic rtl/etamir_trim.sv in Icarus on the transistor core at tt
+# through d_cosim, beside the trim bench's model code. It takes about an hour
+# of CPU on one thread and writes doc/full_trim.txt.
+full-trim: layout
+	SIGNOFF=$(SIGNOFF) tclsh scripts/full_trim.tcl
 
 # doc/datasheet.rst and doc/plots from the last sign-off run
 datasheet:
