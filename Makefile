@@ -53,8 +53,8 @@ noise:
 	$(SIGNOFF) sim signoff/etamir.toml noise
 
 # The search logic rtl/etamir_trim.sv in Icarus on the transistor core at tt
-# through d_cosim, beside the trim bench's model code. It takes about an hour
-# of CPU on one thread and writes doc/full_trim.txt.
+# through d_cosim, beside the trim bench's model code. It takes about 45 CPU
+# minutes on one thread and writes doc/full_trim.txt.
 full-trim: layout
 	SIGNOFF=$(SIGNOFF) tclsh scripts/full_trim.tcl
 

@@ -281,6 +281,81 @@ The ``duty`` bench of the whole run on commit b4fe822 moves output 0 by -0.38% a
 
 The phi1 width follows the CLK pin's high time within -0.07 to -0.27 ns at every corner, -40 and 105 C, and AVDD of 1.62 and 1.98 V. It moves by 0.15 ns between the two supplies, about 0.06% of output at 0.37% per ns. The non-overlap gaps lie between 1.7 and 5.0 ns. The gap before phi1 falls to 1.7 ns at fast_hot, -40 C and 1.98 V, below the 2 ns that the plan budgets, while the phases still never overlap.
 
+5.1 Full trim on the transistor core
+------------------------------------
+
+``make full-trim`` (scripts/full_trim.tcl, outside CI) runs the search logic rtl/etamir_trim.sv in Icarus on the transistor core at tt (27 C, AVDD and DVDD at 1.8 V) through ngspice's d_cosim. The core is the trim bench's netlist with the extracted etamir_scres, taken with its header from one ``signoff sim`` of the trim bench at tt without mismatch samples, which also gives the model's code. It sits in the fixture of the core benches with IOUT0 into the 50 kOhm trim resistor and its 2 pF pin. The logic's outputs drive the code, HALF and STROBE pins through DAC bridges at DVDD levels with 1 ns edges, and COMP returns through an ADC bridge. The run starts from the clocked state at code 64 with the half unit in, raises TRIM_START at 100 ns and steps at 0.25 ns for 214 us, so the logic's waits of 1024 and 512 CLK cycles run as built. TRIM_DONE rose at 205.2 us, and IOUT0 is the mean of the last microsecond, which agreed with the microsecond before it within 0.005%.
+
+The run on commit da57e59 gave the figures below, which doc/full_trim.txt holds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Searched code
+     - 58
+   * - Model's code (trim bench, tt)
+     - 58
+   * - IOUT0 at code 58 with the half unit in
+     - 10.0069 uA
+   * - Error against 10 uA
+     - +0.069%
+   * - Outputs 1 to 3 into 0.5 V
+     - 10.0069 uA
+   * - Verdict (within 1%, code not 0 or 127)
+     - pass
+   * - CPU time
+     - 44.1 minutes, 2.5 for the trim bench and 41.5 for the start and the search run
+
+The table below gives each decision with the mean of IOUT0 over the microsecond before its strobe. Every decision agrees with the sign of IOUT0 against 10 uA. The trim bench's own run at code 58 read 10.005 uA, 0.02% below this run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Trial code
+     - Strobe
+     - IOUT0
+     - COMP
+   * - 6
+     - 64
+     - 51.45 us
+     - 10.2234 uA
+     - 1
+   * - 5
+     - 32
+     - 77.05 us
+     - 8.9334 uA
+     - 0
+   * - 4
+     - 48
+     - 102.65 us
+     - 9.5814 uA
+     - 0
+   * - 3
+     - 56
+     - 128.25 us
+     - 9.9060 uA
+     - 0
+   * - 2
+     - 60
+     - 153.85 us
+     - 10.0624 uA
+     - 1
+   * - 1
+     - 58
+     - 179.45 us
+     - 9.9845 uA
+     - 0
+   * - 0
+     - 59
+     - 205.05 us
+     - 10.0330 uA
+     - 1
+
+With any XSPICE device in the circuit ngspice lowers trtol from 7 to 1. On a microsecond of the core at tt that took 48% more time points, six times the rejected ones and 36% more CPU time (18.3 against 13.4 seconds), so the deck sets xtrtol back to 7, the value of every other clocked run. The search run then cost about 11.6 CPU seconds per simulated microsecond. Only tt ran. No other corner, no mismatch sample and no other supply were run, and tests/test_full_trim.tcl checks the deck on a stub core only. A first attempt, started in the background of an interactive shell, ended after 15 s when ``signoff sim`` of the trim bench exited with no message. Its cause was not found, and the run above was started in a session of its own.
+
 6 Design failures, linear array and per-sample fit
 ==================================================
 

@@ -99,6 +99,10 @@ Review runs with no row of their own (the error amplifier's slew, the clock gene
     make review
     make supply-slow
 
+The whole trim at typical on transistors, with rtl/etamir_trim.sv in Icarus driving the core through ngspice's d_cosim, which CI does not run. It takes about 45 CPU minutes on one thread and writes doc/full_trim.txt:
+
+    make full-trim
+
 The crossings of the specification's ranges are corners of review/crossings.toml for the core and review/crossings_scres.toml for the drawn array, which CI does not run; `signoff sim review/crossings.toml BENCH --corner NAME` runs one.
 
 The noise estimate of the averaged loop (from .noise, an estimate only, because ngspice has no periodic noise analysis) and the datasheet generator:
