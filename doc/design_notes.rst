@@ -380,7 +380,7 @@ The table below gives each decision with the mean of IOUT0 over the microsecond 
      - 10.0330 uA
      - 1
 
-With any XSPICE device in the circuit ngspice lowers trtol from 7 to 1. On a microsecond of the core at tt that took 48% more time points, six times the rejected ones and 36% more CPU time (18.3 against 13.4 seconds), so the deck sets xtrtol back to 7, the value of every other clocked run. The search run then cost about 11.6 CPU seconds per simulated microsecond. Only tt ran. No other corner, no mismatch sample and no other supply were run, and tests/test_full_trim.tcl checks the deck on a stub core only. A first attempt, started in the background of an interactive shell, ended after 15 s when ``signoff sim`` of the trim bench exited with no message. Its cause was not found, and the run above was started in a session of its own.
+With any XSPICE device in the circuit ngspice lowers trtol from 7 to 1. On a microsecond of the core at tt that took 48% more time points, six times the rejected ones and 36% more CPU time (18.3 against 13.4 seconds), so the deck sets xtrtol back to 7, the value of every other clocked run. The search run then cost about 11.6 CPU seconds per simulated microsecond. Only tt ran. No other corner, no mismatch sample and no other supply were run, and tests/test_full_trim.tcl checks the deck on a stub core only. A first attempt ended after 15 s, when every trim-bench process on the machine was stopped to end another trim run, and the run above was started again in a session of its own.
 
 6 Design failures, linear array and per-sample fit
 ==================================================
