@@ -6,6 +6,10 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
+# Eight ngspice runs side by side each took 31% more CPU time than one
+# alone, six 15% and four 7%, so the sign-off uses at most six cores.
+JOBS ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
+
 .PHONY: all check build layout test signoff typical review supply-slow noise datasheet full-trim clean
 
 all: check
@@ -32,7 +36,7 @@ test:
 signoff:
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== $(SIGNOFF) run $$config"; \
-	    $(SIGNOFF) run $$config || status=1; \
+	    $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
 	done; exit $$status
 
 check: build test signoff datasheet

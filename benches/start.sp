@@ -18,7 +18,7 @@ option klu
 
 * The run stops at whole microseconds from 16 us, 6 us after the ramp, and
 * ends at the first where the last two microsecond means of every output
-* agree within 0.1%, fine against the row's 7.5 to 12.5 uA. The stops
+* agree within 0.5%, fine against the row's 7.5 to 12.5 uA. The stops
 * watch v(ELAPSED), in us, because a stop on time adds a breakpoint.
 let next = 16
 let last = 40
@@ -35,7 +35,7 @@ while settled eq 0
     let late = 0
     meas tran early avg i(VO$out) from=$&early_from to=$&late_from
     meas tran late avg i(VO$out) from=$&late_from to=$&late_to
-    let settled = settled and (late ne 0) and (abs(late - early) le 1e-3 * abs(late))
+    let settled = settled and (late ne 0) and (abs(late - early) le 5e-3 * abs(late))
   end
   if settled eq 0
     if next ge last

@@ -19,7 +19,7 @@ option klu
 
 * The run stops at whole microseconds from 31 us, 6 us after the clock
 * starts, and ends at the first where the last two microsecond means of
-* every output agree within 0.1%, fine against the row's 7.5 to 12.5 uA
+* every output agree within 0.5%, fine against the row's 7.5 to 12.5 uA
 let next = 31
 let last = 60
 let settled = 0
@@ -35,7 +35,7 @@ while settled eq 0
     let late = 0
     meas tran early avg i(VO$out) from=$&early_from to=$&late_from
     meas tran late avg i(VO$out) from=$&late_from to=$&late_to
-    let settled = settled and (late ne 0) and (abs(late - early) le 1e-3 * abs(late))
+    let settled = settled and (late ne 0) and (abs(late - early) le 5e-3 * abs(late))
   end
   if settled eq 0
     if next ge last

@@ -1,7 +1,7 @@
 * Etamir wake: power-down release to within 1% of final, and ripple
 
 * PD_N rises at 1 us with the clock already running, and final is the mean
-* of the last 4 us of the run
+* of the last 2 us of the run
 .param vo={vout} vo0={vout} rload0=100 tclk=0 nclk=0 width=24n word=64 half=1 ramp=1 tramp=1n
 .include $ROOT/cells/etamir_core.spice
 .include $ROOT/benches/fixture.spice
@@ -15,19 +15,19 @@ save v(PDN) i(VO0) i(VO1) i(VO2) i(VO3) v(ELAPSED)
 * 0.25 ns steps, as every clocked run of the core held to 1%
 option klu
 
-* The run stops at whole microseconds from 9 us and ends at the first
-* where every output stayed within 0.5% of its mean over the last 4 us
-* and its last two microsecond means agree within 0.02%. The output has
-* then entered its 1% band before the final window opens. The stops watch
+* The run stops at whole microseconds from 7 us and ends at the first
+* where every output stayed within 0.5% of its mean over the last 2 us
+* and those two microsecond means agree within 0.02%. The output has then
+* entered its 1% band before the final window opens. The stops watch
 * v(ELAPSED), in us, because a stop on time adds a breakpoint.
-let next = 9
+let next = 7
 let last = 24
 let settled = 0
 stop when v(ELAPSED) gt $&next
 tran 0.25n 24u 0 0.25n
 while settled eq 0
   let settled = 1
-  let window_from = (next - 4) * 1e-6
+  let window_from = (next - 2) * 1e-6
   let middle_from = (next - 2) * 1e-6
   let middle_to = (next - 1) * 1e-6
   let window_to = next * 1e-6

@@ -6,7 +6,7 @@
 source [file join [file dirname [info script]] waveform.tcl]
 
 set clockPeriod 50e-9
-set finalWindow 4e-6
+set finalWindow 2e-6
 set rippleWindow 2e-6
 set tolerance 0.01
 

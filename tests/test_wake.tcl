@@ -83,7 +83,7 @@ check "a garbled line fails" {
 }
 
 check "a short record fails" {
-    synthetic $workDir/short.txt {1e-6} 0.0 55e-6
+    synthetic $workDir/short.txt {1e-6} 0.0 57e-6
     expect_error "*too short*" {measure $workDir/short.txt}
 }
 
