@@ -264,7 +264,7 @@ The linear array and the per-sample fit were measured in two whole runs of ``.ci
      - 45
      - 7.4
 
-Of the 69 settled clocked runs, 33 ended at the 4 us checkpoint, 22 at 5 us, 4 at 6 us and 10 between 7 and 10 us, and one run (fast_hot, -40 C, 1.98 V) was rerun at 0.125 ns. The same benches cost less when run alone (the trim bench 170 CPU seconds a sample and the drift bench 916 CPU seconds at fast_hot), and part of the difference between the two whole runs may be the machine's load, which was not separated. The cuts still open are the duty runs inside the drift bench (four a corner), the wake runs, which hold 20 us of clocked core at 0.25 ns six times, and the start-up runs at 1 ns.
+Of the 69 settled clocked runs, 33 ended at the 4 us checkpoint, 22 at 5 us, 4 at 6 us and 10 between 7 and 10 us, and one run (fast_hot, -40 C, 1.98 V) was rerun at 0.125 ns. The same benches cost less when run alone (the trim bench 170 CPU seconds a sample and the drift bench 916 CPU seconds at fast_hot), and part of the difference between the two whole runs may be the machine's load, which was not separated. The cuts made after that run and the later whole runs are in section 6.5.
 
 5 Review runs
 =============
@@ -478,18 +478,58 @@ The handover now moves 0.018 to 0.027 ns over temperature and AVDD and the groun
 6.5 Start-up benches, step accuracy and cost
 --------------------------------------------
 
-**Start-up runs at 1 ns.** The start and late-clock decks stepped at 1 ns, which the notes above judged close enough for rows that span 7.5 to 12.5 uA. A 30 us start run at slow_cold with output 0's microsecond means printed showed the output wandering between 7.4 and 10.6 uA from 15 to 30 us, so the 28 to 30 us window that gave 9.76 uA in the whole run on commit 44a9196 could as well have read below the row's 7.5 uA. The same deck at 0.25 ns settled within 0.02% at 11.742 uA by 27 us, the main bench's figure at slow_cold to five digits. Both decks now step at 0.25 ns and end at the first whole microsecond, from 6 us after the ramp or the late clock, where the last two microsecond means of every output agree within 0.1%, and a run still unsettled at 40 or 60 us prints no figure. The 0.1% is fine against the rows' 7.5 to 12.5 uA and ends the runs sooner than the 0.02% of the clocked rows held to 1%. The late-clock row is taken on the settled output instead of 25 us after the clock. At fast_hot the two decks read 8.926 uA (``signoff sim`` of start and start_late at slow_cold and fast_hot, working tree of commit 0909382).
+**Start-up runs at 1 ns.** The start and late-clock decks stepped at 1 ns, which the notes above judged close enough for rows that span 7.5 to 12.5 uA. A 30 us start run at slow_cold with output 0's microsecond means printed showed the output wandering between 7.4 and 10.6 uA from 15 to 30 us, so the 28 to 30 us window that gave 9.76 uA in the whole run on commit 44a9196 could as well have read below the row's 7.5 uA. The same deck at 0.25 ns settled within 0.02% at 11.742 uA by 27 us, the main bench's figure at slow_cold to five digits. Both decks now step at 0.25 ns and end at the first whole microsecond, from 6 us after the ramp or the late clock, where the last two microsecond means of every output agree within 0.5%, and a run still unsettled at 40 or 60 us prints no figure. The 0.5% is fine against the rows' 7.5 to 12.5 uA and ends the runs sooner than the 0.02% of the clocked rows held to 1%. The late-clock row is taken on the settled output instead of 25 us after the clock. At fast_hot the two decks read 8.926 uA (``signoff sim`` of start and start_late at slow_cold and fast_hot, working tree of commit 0909382).
 
 **Accuracy of the 0.25 ns step.** Clocked decks of the whole run on commit 44a9196 were rerun over 10 us from the same clocked start with other steps (trapezoidal, KLU). At tt, 27 C and 1.8 V (code 58, the trim fixture) the 0.25 ns run settled at 10.0046 uA and the 0.1 ns run at 10.0306 uA, 0.26% higher, and 0.05 ns agreed with 0.1 ns within 0.02% at 5 us. At ss, -40 C and 1.62 V (code 28) the 0.25 ns means drifted between 10.031 and 10.033 uA against 10.024 uA at 0.1 ns, and at ff, -40 C and 1.98 V (code 94) they wandered between 10.006 and 10.019 uA against 9.9649 uA at 0.1 ns, which the rerun at 0.125 ns catches only when the wander exceeds the settling check. Every clocked figure therefore carries a step error of up to about 0.5% of its own, which is not separated from the margins of the trimmed (1%) and drift (1.5%) rows. Gear integration at 0.25 ns read within 0.07% of 0.1 ns at tt, and trapezoidal steps of 0.5 ns with trtol = 20 read within 0.06% at tt but 1.0% high at ff and -40 C. Neither costs less per simulated microsecond, because their step control took as many time points, so 0.25 ns stays.
 
 **Cost.** The whole run on commit 44a9196 took 171 CPU minutes against 100. The following measures were taken.
 
 - Every settled clocked run checks first at 3 us instead of 4 us. At tt the gain run's microsecond means from its clocked start read 10.00479, 10.00459 and 10.00456 uA, so the 3 us check already holds.
-- The wake run ends at the first whole microsecond from 9 us where every output has stayed within 0.5% of its mean over the last 4 us and its last two microsecond means agree within 0.02%. It ended at 13 us at tt and 18 us at slow_cold instead of 20 us, with the wake-up at 6.73 and 10.54 us (6.78 and 10.57 us in the 20 us runs).
+- The wake run ends at the first whole microsecond where every output has stayed within 0.5% of its mean over its final window and the two microsecond means of that window agree within 0.02%. With a final window of 4 us, checked from 9 us, it ended at 13 us at tt and 18 us at slow_cold instead of 20 us, with the wake-up at 6.73 and 10.54 us (6.78 and 10.57 us in the 20 us runs). The final window is now 2 us, checked from 7 us, and the run at fast_hot with outputs at 0.2 V ended at 10 us with the wake-up at 4.66 us (4.67 us in the 20 us run).
 - Where the search picks the gain run's code, the trim bench takes the transistors' figure from that run instead of running the same core again. The model then meets the transistors exactly at that code, because its gain was fitted there.
 - The drift bench starts each run with the clocked-to-averaged ratio of the last run at its temperature. With the fit's ratio from 27 C every run at -40 and 105 C after the first at that temperature took 5 us at tt.
 - The offset in the fit takes six bisection trials instead of eight, which brackets the trip point within 40 uV.
 - The offset bench strobes 20 ns into each trial instead of 200 ns and takes eleven trials instead of sixteen, a 10 uV bracket. At tt the sigma of its 30 samples read 0.3842 mV against 0.3855 mV before, and the bench took 60 CPU seconds instead of about 165.
 - At ff a 0.25 ns run's microsecond means can wander by 0.02 to 0.03% without settling. The gain run at fast_hot ran the whole 10 us at 0.25 ns before its rerun at 0.125 ns, which took another 6 us from the start that the 0.25 ns run had used. From the third checkpoint a 0.25 ns run whose unsettled change between microsecond means has not shrunk below 0.9 of the one before now ends there, because a settling loop shrinks it to at most 0.67 (slow_cold). The rerun at 0.125 ns starts from output 0's last mean at 0.25 ns.
 
-The start-up decks at 0.25 ns cost more than at 1 ns (262 and 326 CPU seconds at slow_cold against about 220 and 280).
+The start-up decks at 0.25 ns cost more than at 1 ns (262 and 326 CPU seconds at slow_cold, settled to 0.1%, against about 220 and 280).
+
+The whole run of ``.ci/run`` on a clean clone of commit d3f3571, with the measures above except the last three changes below, ended SIGNOFF PASS for both configurations in 26.3 minutes and 166.7 CPU minutes (9,860 s of user and 144 s of system time). The split from the run folders' file times was drift 50.2, trim 45.3, wake 23.5, start_late 15.8, start 11.9, supply 6.0, main 3.5, offset 3.0 and the rest 2.6 minutes. The wake runs held 86 us of clocked core instead of 120 us, but took 1,407 CPU seconds, 16.4 a microsecond against 12.8 in the run on commit 44a9196 and about 11 for the same deck alone. The same 4 us deck of the core at tt took 45 CPU seconds alone, 47.8 with four copies side by side, 52.0 with six and 58.9 with eight, so the machine's shared caches and memory add about a third at eight runs, and the machine's own speed moved too: the same deck took 39 CPU seconds beside three other runs early in the session and 42 to 46 seconds alone later. The shorter runs therefore cut the run's CPU time by only 3%. Three more changes followed: the sign-off runs on at most six cores, the wake run's final window is 2 us, and the start-up decks settle to 0.5% instead of 0.1%.
+
+The whole run of ``.ci/run`` on a clean clone of commit 711d3cb with an empty HOME ended SIGNOFF PASS for both configurations in 27.0 minutes and 148.8 CPU minutes (8,794 s of user and 135 s of system time). That is under the plan's upper bound of 150 CPU minutes and still over the 100 CPU minutes that keep a 2-core machine well inside CI's 120 minutes. The table gives the split by bench from the first and last file times of each run folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes
+   * - drift (fit, reference, four conditions, temperature box, duty)
+     - 3
+     - 47.5
+   * - trim (fit and picked code)
+     - 13
+     - 37.4
+   * - wake (two output voltages)
+     - 6
+     - 17.5
+   * - start_late
+     - 3
+     - 16.9
+   * - start
+     - 3
+     - 10.4
+   * - supply
+     - 3
+     - 6.4
+   * - main
+     - 3
+     - 3.1
+   * - offset (comparator alone)
+     - 90
+     - 2.8
+   * - pd, active, match, stab
+     - 50
+     - 2.4
+
+Of the 68 settled clocked runs, 23 ended at the 3 us checkpoint, 16 at 4 us, 20 at 5 us, 5 at 6 us and 4 at 7 or 8 us, and four runs at ff were rerun at 0.125 ns (three gain runs and the drift bench's condition at -40 C and 1.98 V). The wake runs ended at 10 to 18 us and the start-up runs at 16 to 23 us (start) and 35 to 38 us (start_late). The budget of 100 CPU minutes is not met. The trim, drift, main and active benches hold those 68 runs and 16 offset bisections of the whole core, and the wake and start-up runs about 170 us of clocked core more beside the late-clock runs' 75 us without a clock, which at the 12 to 16 CPU seconds that a clocked microsecond costs on this machine under load leaves no room for 100 minutes without fewer runs. No row's coverage was cut to reach it.
