@@ -286,11 +286,8 @@ proc core::tail_control {length {step 0.25n} {wander 0}} {
             lappend lines $indent$line
         }
         if {$index < $count} {
-            if {$wander} {
-                lappend lines "${indent}if (tail_settled eq 0) and (tail_wander eq 0)" "$indent  delete all"
-            } else {
-                lappend lines "${indent}if tail_settled eq 0" "$indent  delete all"
-            }
+            set unsettled [expr {$wander ? "(tail_settled eq 0) and (tail_wander eq 0)" : "tail_settled eq 0"}]
+            lappend lines "${indent}if $unsettled" "$indent  delete all"
             if {$index + 1 < $count} {
                 lappend lines "$indent  stop when v(ELAPSED) gt [format %.6g [expr {[lindex $times $index] * 1e6}]]"
             }
@@ -385,6 +382,9 @@ proc core::tail_outputs {run text length} {
 # that more adds to the control block. A caller measures over that
 # microsecond with from=$&tail_from to=$&tail_to.
 proc core::settled_outputs {folder name header netlist settings length {extra ""} {more ""} {wanted {}} {scale ""}} {
+    if {$scale eq ""} {
+        set scale $core::ratio
+    }
     set start [core::settled_start $folder $name $header $netlist $settings $scale]
     set steps [list $name 0.25n ${name}_fine 0.125n]
     foreach {run step} $steps {
@@ -408,11 +408,10 @@ proc core::settled_outputs {folder name header netlist settings length {extra ""
 
         # The rerun starts from output 0's last mean at the coarse step,
         # which lies within about 0.5% of the fine step's final.
-        set used [expr {$scale eq "" ? $core::ratio : $scale}]
         set late [lindex [dict get [core::tail_figures $run \
             [spice::file_text [file join $folder $run.log]] $length] late] 0]
         set start [core::settled_start $folder ${name}_fine $header $netlist $settings \
-            [expr {$used * $late / [core::averaged_ua $folder $name]}]]
+            [expr {$scale * $late / [core::averaged_ua $folder $name]}]]
     }
     set figures [dict get $tail outputs]
     foreach figure $wanted {

@@ -322,31 +322,17 @@ proc fit::loop {folder includes} {
 set fit::trimFixture {vo0 0 rload0 50k}
 set fit::trimPin "CPIN0 IOUT0 0 2p"
 
-# Output 0 of the averaged operating point written by a clocked start
-proc fit::averaged_output {folder name} {
-    set text [spice::file_text [file join $folder ${name}_averaged.log]]
-    if {[regexp -all -line {^start_iout0\s*=} $text] != 1 ||
-        ![regexp -line {^start_iout0\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$} $text -> voltage] ||
-        $voltage <= 0} {
-        error "averaged operating point of $name has no single IOUT0 voltage"
-    }
-    return [expr {$voltage / $fit::rtrim}]
-}
-
 # The clocked core at a code with the half unit in, IOUT0 into the trim
 # resistor. Output 1 gives the 20 MHz ripple over the last microsecond
 # before the checkpoint that ended the run.
 proc fit::clocked {folder name header netlist code length {scale ""}} {
-    if {$scale eq ""} {
-        set scale $core::ratio
-    }
     set more "meas tran swing1 pp i(VO1) from=\$&tail_from to=\$&tail_to
 let ripple = abs(swing1 / late1)
 echo \"ripple = \$&ripple\""
     set found [core::settled_outputs $folder $name $header $netlist \
         [dict merge $fit::trimFixture [list word $code half 1]] $length \
         $fit::trimPin $more ripple $scale]
-    dict set found averaged_ua [expr {1e6 * [fit::averaged_output $folder $name]}]
+    dict set found averaged_ua [core::averaged_ua $folder $name]
     return $found
 }
 

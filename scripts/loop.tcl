@@ -204,7 +204,6 @@ proc loop::settled_start {folder name includes coreFile parameters fixture lengt
     set end 20e-9
     set control "option klu\ntran 0.1n $end 0 0.1n\n"
     append control "let start_a = v(xdut.a)\[0\]\necho \"start_a = \$&start_a\"\n"
-    append control "let start_iout0 = v(iout0)\[0\]\necho \"start_iout0 = \$&start_iout0\"\n"
     append control "let start_iload0 = i(vo0)\[0\]\necho \"start_iload0 = \$&start_iload0\"\n"
     set wanted {start_a}
     foreach node $nodes {

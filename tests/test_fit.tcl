@@ -88,15 +88,6 @@ check "settling: a run that never releases or ends early fails" {
     expect_error "*crossover*" {fit::settling -1 $times $enable $currents}
 }
 
-check "averaged output: IOUT0 over the trim resistor, one line only" {
-    write_file [file join $workDir one_averaged.log] "start_iout0 = 5.010256e-01\niout0 = 1.3e+00\n"
-    expect_near [fit::averaged_output $workDir one] [expr {0.5010256 / 50e3}] 1e-15
-    write_file [file join $workDir two_averaged.log] "start_iout0 = 5.0e-01\nstart_iout0 = 5.0e-01\n"
-    expect_error "*no single*" {fit::averaged_output $workDir two}
-    write_file [file join $workDir three_averaged.log] "start_iout0 = nan\n"
-    expect_error "*no single*" {fit::averaged_output $workDir three}
-}
-
 check "every fitted parameter is printed in its unit" {
     set parameters [fit::array_parameters [array_found]]
     foreach {name value} {offset -0.4e-3 tau 1.3e-6 delay 0.65e-6 vref 0.5 f_clk 20e6
