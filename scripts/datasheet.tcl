@@ -729,7 +729,7 @@ No corner needs a code at either end of the range, so a search that ends at code
 
     # Wake-up
     append text [datasheet::heading "6 Wake-up"] \
-"After PD_N rises every output settles to within 1% of its final value in at most [lindex $wake 2] [lindex $wake 3] ([lindex $wake 4], [lindex $wake end]). The plot gives IOUT0 of the wake testbench at each corner and output voltage, at code 64 with CLK already running.
+"After PD_N rises every output settles to within 1% of its final value in at most [lindex $wake 2] [lindex $wake 3] at the three sign-off corners ([lindex $wake 4], [lindex $wake end]). Slow transistors at 105 C and 1.62 V are not among them; the core settles more slowly there, and the wake testbench does not run at that crossing. The plot gives IOUT0 of the wake testbench at each corner and output voltage, at code 64 with CLK already running.
 
 " [datasheet::image $plots/wake.png "IOUT0 after PD_N rises"]
 
