@@ -29,6 +29,31 @@ proc averaged::pole_capacitance {cs cb clock resistance} {
     return [expr {$total - $cb}]
 }
 
+# Resistance of the averaged resistor from node A's voltage and its current
+proc averaged::read_resistance {voltage current} {
+    foreach {name value} [list voltage $voltage current $current] {
+        if {![string is double -strict $value] || [string match -nocase *n* $value] || $value <= 0} {
+            error "averaged resistor: $name reads '$value'"
+        }
+    }
+    return [expr {double($voltage) / $current}]
+}
+
+# Length that brings a resistor reading actual at length to target. The
+# body carries all but about 1% of the value, so one step leaves under 1%
+# of the error.
+proc averaged::corrected_length {length target actual} {
+    foreach {name value} [list length $length target $target actual $actual] {
+        if {![string is double -strict $value] || [string match -nocase *n* $value] || $value <= 0} {
+            error "corrected length: $name reads '$value'"
+        }
+    }
+    if {abs(double($actual) / $target - 1.0) > 0.1} {
+        error "averaged resistor reads [format %.4g $actual] Ohm against [format %.4g $target] Ohm"
+    }
+    return [expr {double($length) * $target / $actual}]
+}
+
 # Length of a 1 um wide res_high_po for a target value, from the values
 # measured at 20 and 60 um, which carry the head resistance
 proc averaged::length {r20 r60 target} {
@@ -156,7 +181,7 @@ proc averaged::initial_conditions {text prefix {free {xsc xavg}} {fixed {}}} {
         if {[averaged::inside $node $prefix $free]} {
             continue
         }
-        if {![string is double -strict $value]} {
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
             error "node $node reads '$value' at the averaged operating point"
         }
         set key [string tolower $node]

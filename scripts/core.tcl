@@ -16,6 +16,20 @@ set core::clock 20e6
 # resistor by this ratio, unless a fit has measured its own.
 set core::ratio 1.029
 
+# The same ratio at 27 C and 1.8 V read 1.019 on ss and 1.041 on ff (gain
+# runs of the sign-off run on commit 39048ad), and a start 1% off cost the
+# gain run at slow_cold 5 us more. A start takes its process's ratio where
+# signoff names the process. It moves only where a run starts, never the
+# settled figure.
+set core::ratios {tt 1.029 ss 1.019 ff 1.041}
+
+proc core::start_ratio {} {
+    if {[info exists ::env(SIGNOFF_PROCESS)] && [dict exists $core::ratios $::env(SIGNOFF_PROCESS)]} {
+        return [dict get $core::ratios $::env(SIGNOFF_PROCESS)]
+    }
+    return $core::ratio
+}
+
 # Longest clocked run, its last checkpoint. The ratio moves by about 0.5%
 # between corners, codes and mismatch samples, and at slow_cold the loop
 # removes only a factor of about 1.5 of the error each microsecond, so a
@@ -96,7 +110,7 @@ proc core::cb_line {} {
 # its clocked final.
 proc core::settled_start {folder name header netlist settings {scale ""}} {
     if {$scale eq ""} {
-        set scale $core::ratio
+        set scale [core::start_ratio]
     }
     set values [dict merge $core::defaults $settings]
     set word [dict get $values word]
@@ -117,7 +131,7 @@ proc core::settled_start {folder name header netlist settings {scale ""}} {
     set initial [loop::settled_start $folder ${name}_averaged $includes \
         [file join $core::rootDir cells etamir_core.spice] [core::parameters $settings] \
         $fixture $length [dict create cs $cs_f cb $cb_f] \
-        [core::probe_control]]
+        [core::probe_control] $resistance]
     return [dict create initial $initial \
         draw [core::draw [spice::file_text [file join $folder ${name}_averaged.log]]]]
 }
@@ -188,10 +202,10 @@ proc core::settled {run output early late} {
 # ----------------------------------------------------------------------------
 # Checkpoints
 # ----------------------------------------------------------------------------
-# A clocked run checks its outputs at 3 us and at each whole microsecond
+# A clocked run checks its outputs at 2 us and at each whole microsecond
 # after it, the last check at length, and ends at the first checkpoint
-# where all four are settled. A run shorter than 3 us has one checkpoint.
-set core::first_checkpoint 3e-6
+# where all four are settled. A run shorter than 2 us has one checkpoint.
+set core::first_checkpoint 2e-6
 
 # Checkpoint times of a run of length seconds
 proc core::checkpoints {length} {
@@ -251,9 +265,11 @@ proc core::checkpoint_control {index time} {
 # At 0.25 ns the means of a run at ff can wander by 0.02 to 0.03% a
 # microsecond without settling, where a settling loop shrinks the change
 # between its microsecond means by at least a third each microsecond
-# (slow_cold). From the third checkpoint a run whose unsettled change has
-# not shrunk to 0.9 of the one before is ended there as unsettled.
-set core::wander_from 3
+# (slow_cold). From the fourth checkpoint (5 us) a run whose unsettled
+# change has not shrunk to 0.9 of the one before is ended there as
+# unsettled. Judged from 4 us, while the loop at ff still settles, it sent
+# three of six drift runs at fast_hot to 0.125 ns.
+set core::wander_from 4
 set core::wander_ratio 0.9
 
 # Source whose node reads the elapsed time in us, for the stops
@@ -383,7 +399,7 @@ proc core::tail_outputs {run text length} {
 # microsecond with from=$&tail_from to=$&tail_to.
 proc core::settled_outputs {folder name header netlist settings length {extra ""} {more ""} {wanted {}} {scale ""}} {
     if {$scale eq ""} {
-        set scale $core::ratio
+        set scale [core::start_ratio]
     }
     set start [core::settled_start $folder $name $header $netlist $settings $scale]
     set steps [list $name 0.25n ${name}_fine 0.125n]

@@ -142,33 +142,54 @@ proc fit::array {folder includes vdd dvdd} {
 # The core powered with its clock stopped, IOUT0 fed through the 50 kOhm
 # trim resistor with its 2 pF of pin, and the comparator strobed once a
 # trial. With the clock stopped the tree's leakage shifts the pin from the
-# source, so a first trial measures that shift and the bisection is
-# centred where the pin sits at VREF. The offset is taken between the
+# source, so a first run to 190 ns measures that shift and the bisection
+# is centred where the pin sits at VREF. The offset is taken between the
 # pins, IOUT0 against VREF, just before the strobe. Six trials over
 # +/-2.5 mV (more than three sigma of the pair at every corner) bracket
 # the trip point within 40 uV, under 0.01% of VREF against a trim step
-# near 0.4%. Each trial's operating point costs more than its 260 ns of
-# transient, so the bracket is kept narrow rather than the trials
-# short. The StrongARM misreads small inputs at a 1 ns step, so
-# breakpoints every 0.1 ns cover its decision and the run steps freely
-# elsewhere.
-proc fit::offset_control {} {
-    return {save v(COMP) v(IOUT0) v(VREF) v(DVDD)
-let centre = 0.5
-let middle = 0.5
+# near 0.4%. The StrongARM misreads small inputs at a 1 ns step, so
+# breakpoints every 0.1 ns cover its decision, from 199 to 212 ns, and the
+# run steps freely elsewhere. The latch then regenerates slowly, for some
+# 20 ns at 35 uV at typical, but stepping that part freely moved no trip
+# point, found to 0.1 uV at typical, slow and fast, and takes a third off
+# each trial.
+#
+# Found from nothing, the core's operating point takes some 2500
+# iterations of gmin stepping, more than a trial's transient costs. The
+# first run's initial solution is therefore given to every trial as
+# nodesets, from which its operating point converges in a few iterations.
+# The seed must be that run's own: the comparator's output latch and the
+# level shifter behind it hold either state with the strobe low, and the
+# state the operating point picks moves a decision made within a
+# microvolt of the trip point. A plain operating point with the same
+# nodes held by sources picked the other state at fast_hot and turned a
+# -39 uV offset into +39 uV.
+
+# Pin minus VREF with the source at 0.5 V, just before the strobe
+proc fit::offset_shift_control {} {
+    return {save v(IOUT0) v(VREF)
+alter VO0 dc = 0.5
+tran 1n 190n
+meas tran pin find v(IOUT0) at=190n
+meas tran reference find v(VREF) at=190n
+let shift = pin - reference
+echo "shift_v = $&shift"}
+}
+
+# Bisection centred on the pin's shift
+proc fit::offset_control {shift} {
+    if {![string is double -strict $shift] || [string match -nocase *n* $shift]} {
+        error "pin shift reads '$shift'"
+    }
+    return [string map [list @SHIFT@ $shift] {save v(COMP) v(IOUT0) v(VREF) v(DVDD)
+let centre = 0.5 - (@SHIFT@)
+let middle = centre
 let difference = 0
-let low = 0
-let high = 0
+let low = centre - 2.5e-3
+let high = centre + 2.5e-3
 let low_diff = 0
 let high_diff = 0
 let trial = 0
-alter VO0 dc = 0.5
-tran 1n 260n
-meas tran pin find v(IOUT0) at=190n
-meas tran reference find v(VREF) at=190n
-let centre = 0.5 - (pin - reference)
-let low = centre - 2.5e-3
-let high = centre + 2.5e-3
 while trial < 6
   let middle = (low + high) / 2
   alter VO0 dc = $&middle
@@ -196,13 +217,46 @@ if high > centre + 2.49e-3
   let edge = 1
 end
 echo "offset_v = $&offset_v"
-echo "edge = $&edge"}
+echo "edge = $&edge"}]
+}
+
+# .nodeset lines from the initial transient solution that ngspice prints
+# in batch mode, branch currents left out
+proc fit::nodesets {text} {
+    set start [string first "Initial Transient Solution" $text]
+    if {$start < 0} {
+        error "the run printed no initial transient solution"
+    }
+    set lines {}
+    set reading 0
+    foreach line [split [string range $text $start end] "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        if {!$reading} {
+            set reading [expr {$words eq {---- -------}}]
+            continue
+        }
+        if {[llength $words] != 2} {
+            break
+        }
+        lassign $words node value
+        if {[string first # $node] >= 0} {
+            continue
+        }
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            error "node $node reads '$value' in the initial transient solution"
+        }
+        lappend lines ".nodeset v($node)=$value"
+    }
+    if {[llength $lines] == 0} {
+        error "no node in the initial transient solution"
+    }
+    return [join $lines "\n"]
 }
 
 proc fit::offset {folder includes} {
     set strobe "VST STBS 0 pulse(0 {dvdd} 200n 1n 1n 48n 1 1)"
     set points "0 0"
-    for {set point 0} {$point <= 250} {incr point} {
+    for {set point 0} {$point <= 130} {incr point} {
         append points [format " %.4en %d" [expr {199.0 + 0.1 * $point}] [expr {$point % 2}]]
     }
     append strobe "\nVBP BP 0 pwl($points)\nRBP BP 0 1meg"
@@ -220,13 +274,23 @@ proc fit::offset {folder includes} {
     set held [averaged::initial_conditions \
         [spice::file_text [file join $folder offset_down.log]] xdut.xcg. {}]
 
+    set powered "VPD PDNS 0 {dvdd}\n$strobe\nCPIN0 IOUT0 0 2p\n$held"
+    set shift [dict get [spice::run $folder offset_shift \
+        [core::deck "pin shift of the comparator offset" $includes $settings \
+        $powered [fit::offset_shift_control]] {shift_v}] shift_v]
+    set seed [fit::nodesets [spice::file_text [file join $folder offset_shift.log]]]
+
     set deck [core::deck "comparator offset in the core" $includes $settings \
-        "VPD PDNS 0 {dvdd}\n$strobe\nCPIN0 IOUT0 0 2p\n$held" [fit::offset_control]]
+        "$powered\n$seed" [fit::offset_control $shift]]
     set found [spice::run $folder offset $deck {offset_v edge}]
     if {[dict get $found edge] != 0} {
         error "comparator never switched inside +/-2.5 mV"
     }
-    return [dict get $found offset_v]
+    set offset [dict get $found offset_v]
+    if {[string match -nocase *n* $offset]} {
+        error "offset reads '$offset'"
+    }
+    return $offset
 }
 
 # ----------------------------------------------------------------------------
@@ -339,6 +403,25 @@ echo \"ripple = \$&ripple\""
 # ----------------------------------------------------------------------------
 # Whole fit
 # ----------------------------------------------------------------------------
+# Array, settling and wake-up of the model from the runs without a clock,
+# and the wake time of the averaged loop
+proc fit::unclocked {folder includes vdd dvdd} {
+    set parameters [fit::array $folder $includes $vdd $dvdd]
+    lassign [fit::loop $folder $includes] tau delay wake
+    dict set parameters tau $tau
+    dict set parameters delay $delay
+    return [list $parameters $wake]
+}
+
+# Code held by the drift and duty runs: the gain run's code, from the runs
+# without a clock at the header's conditions. It lies a few steps from the
+# trimmed code, which moves Cs by about 1%, far too little to change the
+# drift of a held code.
+proc fit::held_code {folder header netlist vdd dvdd} {
+    lassign [fit::unclocked $folder "$header\n.include $netlist" $vdd $dvdd] parameters
+    return [fit::gain_code [dict merge $parameters {offset 0.0}]]
+}
+
 # Code of the gain run: the code whose model current, at the ratio that
 # clocked starts assume, lies nearest the trimmed target. The model's
 # slope over the whole range differs from the transistors' (0.64% between
@@ -365,11 +448,8 @@ proc fit::gain_code {parameters} {
 # starts scale the averaged resistor.
 proc fit::corner {folder header netlist vdd dvdd} {
     set includes "$header\n.include $netlist"
-    set parameters [fit::array $folder $includes $vdd $dvdd]
+    lassign [fit::unclocked $folder $includes $vdd $dvdd] parameters wake
     dict set parameters offset [fit::offset $folder "$includes"]
-    lassign [fit::loop $folder $includes] tau delay wake
-    dict set parameters tau $tau
-    dict set parameters delay $delay
 
     set code [fit::gain_code [dict merge $parameters {offset 0.0}]]
     set clocked [fit::clocked $folder gain $header $netlist $code $core::length]
@@ -383,7 +463,7 @@ proc fit::corner {folder header netlist vdd dvdd} {
     dict set parameters gain $gain
     model::check $parameters
     return [dict create parameters $parameters gain_code $code iout_gain_ua $iout0_ua \
-        gain_run $clocked scale [expr {$core::ratio * $iout0_ua / $averaged_ua}] wake $wake]
+        gain_run $clocked scale [expr {[core::start_ratio] * $iout0_ua / $averaged_ua}] wake $wake]
 }
 
 # The fit at the header's corner, then the search on the model. Returns

@@ -143,15 +143,17 @@ proc loop::replace_element {text name line} {
     return $replaced
 }
 
-# The core in the fixture, powered up unless power is 0, with extra element
-# lines and a control block. parameters is the fixture's .param line.
+# The core in the fixture, powered up unless power is 0, with PD_N on DVDD
+# itself where power is follow, extra element lines and a control block.
+# parameters is the fixture's .param line.
 proc loop::core_deck {title includes coreFile parameters fixture extra control {power "{dvdd}"}} {
+    set enable [expr {$power eq "follow" ? "VPD PDNS DVDD 0" : "VPD PDNS 0 $power"}]
     return "* $title
 $includes
 .include $coreFile
 $parameters
 $fixture
-VPD PDNS 0 $power
+$enable
 VST STBS 0 0
 $extra
 .control
@@ -169,6 +171,9 @@ $control
 # phases, about 4 ns at tt, so that the first period has its normal length.
 set loop::first_edge 46n
 
+# Averaged resistor's error left uncorrected, a tenth of a trim step
+set loop::resistor_tolerance 3e-4
+
 # .ic lines for a clocked start, from the core with the averaged resistor
 # of the given length joined at node A. Its operating point names the nodes,
 # and a short run with the clock generator held at power-down gives their
@@ -177,7 +182,12 @@ set loop::first_edge 46n
 # at node A and the grounded one at zero. parts
 # holds cs and cb at the run's code. includes brings in the models and
 # cells, parameters is the fixture's .param line.
-proc loop::settled_start {folder name includes coreFile parameters fixture length parts {probe ""}} {
+#
+# In a mismatch sample the averaged resistor takes its own draw, which put
+# the starts up to 0.9% off and cost the gain runs 2 to 5 us more. Where
+# target gives the resistance wanted, the resistor's length is corrected
+# once by the value that the averaged operating point reads.
+proc loop::settled_start {folder name includes coreFile parameters fixture length parts {probe ""} {target ""}} {
     set averaged [file join $folder ${name}_core.spice]
     set handle [open $averaged w]
     puts $handle [averaged::with_resistor [spice::file_text $coreFile] $length]
@@ -187,9 +197,24 @@ proc loop::settled_start {folder name includes coreFile parameters fixture lengt
     spice::run $folder ${name}_down [loop::core_deck "power-down operating point" \
         $includes $averaged $parameters $fixture "" $control 0] {done}
     set down [spice::file_text [file join $folder ${name}_down.log]]
-    spice::run $folder ${name}_up [loop::core_deck "averaged operating point" \
-        $includes $averaged $parameters $fixture "" $control] {done}
+    set upControl "$control\nlet body = @r.xdut.xavg.rbody\[i\]\necho \"averaged_a = \$&body\""
+    set found [spice::run $folder ${name}_up [loop::core_deck "averaged operating point" \
+        $includes $averaged $parameters $fixture "" $upControl] {done averaged_a}]
     set up [spice::file_text [file join $folder ${name}_up.log]]
+
+    if {$target ne ""} {
+        set actual [averaged::read_resistance [averaged::node_value $up xdut.a] \
+            [dict get $found averaged_a]]
+        if {abs($actual / $target - 1.0) > $loop::resistor_tolerance} {
+            set handle [open $averaged w]
+            puts $handle [averaged::with_resistor [spice::file_text $coreFile] \
+                [averaged::corrected_length $length $target $actual]]
+            close $handle
+            spice::run $folder ${name}_up [loop::core_deck "averaged operating point, length corrected" \
+                $includes $averaged $parameters $fixture "" $upControl] {done averaged_a}
+            set up [spice::file_text [file join $folder ${name}_up.log]]
+        }
+    }
 
     # The toggle stage's latches are bistable at DC. In one mismatch sample
     # the operating point held both series phases high, and in another it

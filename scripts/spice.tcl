@@ -35,7 +35,7 @@ proc spice::figures {text wanted} {
             if {[dict exists $found $name]} {
                 error "figure $name printed twice"
             }
-            if {![string is double -strict $value]} {
+            if {![string is double -strict $value] || [string match -nocase *n* $value]} {
                 error "figure $name reads '$value', not a number"
             }
             dict set found $name $value

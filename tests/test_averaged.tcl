@@ -42,6 +42,24 @@ check "resistor length from two measured lengths" {
     expect_error "*positive*" {averaged::resistance 0 10e-12 20e6}
 }
 
+check "averaged resistor read from node A and its current" {
+    # 0.5 V at 19.8 uA is 25.25 kOhm, not its inverse or double
+    expect_near [averaged::read_resistance 0.5 19.8e-6] 25252.525 1e-3
+    expect_error "*current reads*" {averaged::read_resistance 0.5 0}
+    expect_error "*current reads*" {averaged::read_resistance 0.5 -2e-5}
+    expect_error "*voltage reads*" {averaged::read_resistance nan 2e-5}
+    expect_error "*current reads*" {averaged::read_resistance 0.5 {}}
+}
+
+check "length corrected toward the target, from both sides" {
+    # 0.5% high shortens it, 0.5% low lengthens it
+    expect_near [averaged::corrected_length 76.0 25000 25125] [expr {76.0 / 1.005}] 1e-9
+    expect_near [averaged::corrected_length 76.0 25000 24875] [expr {76.0 / 0.995}] 1e-9
+    expect_error "*reads 3e+04 Ohm*" {averaged::corrected_length 76.0 25000 30000}
+    expect_error "*actual reads*" {averaged::corrected_length 76.0 25000 x}
+    expect_error "*length reads*" {averaged::corrected_length 0 25000 25100}
+}
+
 check "the averaged resistor is the core's last element, the array stays" {
     set core ".subckt etamir_core A VSS\nXSC A VSS P etamir_scres\nXCMP A VSS etamir_comparator\nCWA A VSS 40f\n.ends etamir_core\n.subckt other X\n.ends other"
     set lines [split [averaged::with_resistor $core 73.8684] "\n"]
@@ -78,6 +96,7 @@ check "node voltages become .ic lines, the array and resistor left free" {
     expect_equal [lindex $lines 2] ".ic v(xdut.a)=0.4578"
     expect_equal [lindex $lines 0] ".ic v(xdut.gl)=1.25e+00"
     expect_error "*xdut.b is not*" {averaged::initial_conditions $log xdut. {xsc xavg} {xdut.b 0.4}}
+    expect_error "*reads 'nan'*" {averaged::initial_conditions "xdut.c = nan\n" xdut.}
 }
 
 check "one node of the operating point" {

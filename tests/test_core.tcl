@@ -52,42 +52,43 @@ check "a missing or garbled mean fails" {
     expect_error "*averages zero*" {core::settled run out 0.0 0.0}
 }
 
-check "checkpoints at 3 us and each microsecond after, up to the length" {
+check "checkpoints at 2 us and each microsecond after, up to the length" {
     set times [core::checkpoints 6e-6]
-    expect_equal [llength $times] 4
-    foreach time $times expected {3e-6 4e-6 5e-6 6e-6} {
+    expect_equal [llength $times] 5
+    foreach time $times expected {2e-6 3e-6 4e-6 5e-6 6e-6} {
         expect_near $time $expected 1e-15
     }
-    expect_equal [llength [core::checkpoints 3e-6]] 1
-    expect_near [core::checkpoints 3e-6] 3e-6 1e-15
-    expect_near [core::checkpoints 2.5e-6] 2.5e-6 1e-15
-    expect_equal [llength [core::checkpoints 3.5e-6]] 2
+    expect_equal [llength [core::checkpoints 2e-6]] 1
+    expect_near [core::checkpoints 2e-6] 2e-6 1e-15
+    expect_equal [llength [core::checkpoints 3e-6]] 2
+    expect_near [lindex [core::checkpoints 2.5e-6] end] 2.5e-6 1e-15
+    expect_equal [llength [core::checkpoints 2.5e-6]] 2
     expect_error "*shorter than two*" {core::checkpoints 1.5e-6}
     expect_error "*shorter than two*" {core::checkpoints x}
 }
 
 check "each checkpoint measures the two microseconds before it" {
-    set lines [split [core::tail_control 5e-6] "\n"]
+    set lines [split [core::tail_control 4e-6] "\n"]
     expect_equal [lsearch -all -inline -regexp $lines {^\s*(stop|tran|resume|delete)}] \
-        [list "stop when v(ELAPSED) gt 3" "tran 0.25n 5e-06 0 0.25n" "  delete all" \
-            "  stop when v(ELAPSED) gt 4" "  resume" "    delete all" "    resume"]
+        [list "stop when v(ELAPSED) gt 2" "tran 0.25n 4e-06 0 0.25n" "  delete all" \
+            "  stop when v(ELAPSED) gt 3" "  resume" "    delete all" "    resume"]
     foreach {name line} {
-        checkpoint1_early2 "meas tran checkpoint1_early2 avg i(VO2) from=1e-06 to=2e-06"
-        checkpoint1_late2  "meas tran checkpoint1_late2 avg i(VO2) from=2e-06 to=3e-06"
-        checkpoint2_early0 "  meas tran checkpoint2_early0 avg i(VO0) from=2e-06 to=3e-06"
-        checkpoint3_late3  "    meas tran checkpoint3_late3 avg i(VO3) from=4e-06 to=5e-06"
+        checkpoint1_early2 "meas tran checkpoint1_early2 avg i(VO2) from=0 to=1e-06"
+        checkpoint1_late2  "meas tran checkpoint1_late2 avg i(VO2) from=1e-06 to=2e-06"
+        checkpoint2_early0 "  meas tran checkpoint2_early0 avg i(VO0) from=1e-06 to=2e-06"
+        checkpoint3_late3  "    meas tran checkpoint3_late3 avg i(VO3) from=3e-06 to=4e-06"
     } {
         expect_equal [lsearch -all -inline -regexp $lines "meas tran $name "] [list $line]
     }
     expect_equal [lsearch -all -inline -regexp $lines {tail_(from|to) =}] \
-        [list "let tail_from = 2e-06" "let tail_to = 3e-06" "  let tail_from = 3e-06" \
-            "  let tail_to = 4e-06" "    let tail_from = 4e-06" "    let tail_to = 5e-06"]
+        [list "let tail_from = 1e-06" "let tail_to = 2e-06" "  let tail_from = 2e-06" \
+            "  let tail_to = 3e-06" "    let tail_from = 3e-06" "    let tail_to = 4e-06"]
 
-    set lines [split [core::tail_control 3e-6] "\n"]
+    set lines [split [core::tail_control 2e-6] "\n"]
     expect_equal [lsearch -all -inline -regexp $lines {^\s*(stop|tran|resume|delete|if)}] \
-        [list "tran 0.25n 3e-06 0 0.25n"]
+        [list "tran 0.25n 2e-06 0 0.25n"]
     expect_equal [lsearch -all -inline -regexp $lines {meas tran checkpoint1_late0 }] \
-        [list "meas tran checkpoint1_late0 avg i(VO0) from=2e-06 to=3e-06"]
+        [list "meas tran checkpoint1_late0 avg i(VO0) from=1e-06 to=2e-06"]
 }
 
 # Log text of a clocked run: for each checkpoint reached, its time in us
@@ -114,9 +115,9 @@ set low     {10.0 10.1 9.9 10.19}
 set high    {10.0 10.1 9.9 10.21}
 
 check "a run settled at the first checkpoint gives its last microsecond" {
-    set text [tail_log 3 [list 3.00002 $near $settled]]
-    set tail [core::tail_outputs first $text 5e-6]
-    expect_equal [dict get $tail end_us] 3
+    set text [tail_log 2 [list 2.00002 $near $settled]]
+    set tail [core::tail_outputs first $text 4e-6]
+    expect_equal [dict get $tail end_us] 2
     foreach out {0 1 2 3} value $settled {
         expect_near [dict get $tail outputs iout${out}_ua] $value 1e-12
     }
@@ -124,9 +125,9 @@ check "a run settled at the first checkpoint gives its last microsecond" {
 
 check "a run that settles at the second checkpoint gives the second's figures" {
     foreach early [list $low $high] {
-        set text [tail_log 4 [list 3.00002 $early $settled 4.00002 $settled $near]]
-        set tail [core::tail_outputs second $text 5e-6]
-        expect_equal [dict get $tail end_us] 4
+        set text [tail_log 3 [list 2.00002 $early $settled 3.00002 $settled $near]]
+        set tail [core::tail_outputs second $text 4e-6]
+        expect_equal [dict get $tail end_us] 3
         foreach out {0 1 2 3} value $near {
             expect_near [dict get $tail outputs iout${out}_ua] $value 1e-12
         }
@@ -134,53 +135,53 @@ check "a run that settles at the second checkpoint gives the second's figures" {
 }
 
 check "a run settled at the last checkpoint only gives the last's figures" {
-    set text [tail_log 5 [list 3.00002 $low $settled 4.00002 $settled $high 5 $high $high]]
-    set tail [core::tail_outputs last $text 5e-6]
-    expect_equal [dict get $tail end_us] 5
+    set text [tail_log 4 [list 2.00002 $low $settled 3.00002 $settled $high 4 $high $high]]
+    set tail [core::tail_outputs last $text 4e-6]
+    expect_equal [dict get $tail end_us] 4
     expect_near [dict get $tail outputs iout3_ua] 10.21 1e-12
 }
 
 check "a run never settled is refused, rising and falling" {
     foreach early [list $low $high] {
-        set text [tail_log 5 [list 3 $early $settled 4 $early $settled 5 $early $settled]]
-        expect_error "*never is unsettled at output 3*" {core::tail_outputs never $text 5e-6}
+        set text [tail_log 4 [list 2 $early $settled 3 $early $settled 4 $early $settled]]
+        expect_error "*never is unsettled at output 3*" {core::tail_outputs never $text 4e-6}
         expect_error "*never is unsettled at output 3*" {core::tail_outputs never \
-            [tail_log 5 [list 3 $settled $early 4 $settled $early 5 $settled $early]] 5e-6}
+            [tail_log 4 [list 2 $settled $early 3 $settled $early 4 $settled $early]] 4e-6}
     }
 }
 
 check "a run the deck ended unsettled before the last checkpoint is refused" {
-    set text [tail_log 3 [list 3.00002 $low $settled]]
-    expect_error "*short is unsettled at output 3*" {core::tail_outputs short $text 5e-6}
+    set text [tail_log 2 [list 2.00002 $low $settled]]
+    expect_error "*short is unsettled at output 3*" {core::tail_outputs short $text 4e-6}
 }
 
 check "a run that ran on past a settled checkpoint fails" {
-    set text [tail_log 4 [list 3.00002 $near $settled 4.00002 $settled $settled]]
-    expect_error "*settled at the 3.0 us checkpoint but ran on*" {core::tail_outputs long $text 5e-6}
-    set text [tail_log 5 [list 3 $high $settled 4 $settled $near 5 $settled $settled]]
-    expect_error "*settled at the 4.0 us checkpoint but ran on*" {core::tail_outputs long $text 5e-6}
+    set text [tail_log 3 [list 2.00002 $near $settled 3.00002 $settled $settled]]
+    expect_error "*settled at the 2.0 us checkpoint but ran on*" {core::tail_outputs long $text 4e-6}
+    set text [tail_log 4 [list 2 $high $settled 3 $settled $near 4 $settled $settled]]
+    expect_error "*settled at the 3.0 us checkpoint but ran on*" {core::tail_outputs long $text 4e-6}
 }
 
 check "a missing or garbled checkpoint figure fails" {
-    set good [tail_log 4 [list 3.00002 $settled $high 4.00002 $settled $settled]]
-    core::tail_outputs run $good 5e-6
+    set good [tail_log 3 [list 2.00002 $settled $high 3.00002 $settled $settled]]
+    core::tail_outputs run $good 4e-6
     foreach {from to pattern} {
         "checkpoint2_late2_ua = 9.9\n"   ""                                "*checkpoint2_late2_ua missing*"
         "checkpoint1_early1_ua = 10.1\n" ""                                "*checkpoint1_early1_ua missing*"
-        "checkpoint2_late2_ua = 9.9\n"   "checkpoint2_late2_ua = nan\n"    "*output 2: late mean reads 'nan'*"
+        "checkpoint2_late2_ua = 9.9\n"   "checkpoint2_late2_ua = nan\n"    "*checkpoint2_late2_ua reads 'nan'*"
         "checkpoint1_late0_ua = 10.0\n"  "checkpoint1_late0_ua = 1.0.0\n"  "*checkpoint1_late0_ua reads '1.0.0'*"
-        "checkpoint2_time_us = 4.00002\n" ""                               "*checkpoint2_time_us missing*"
-        "checkpoint2_time_us = 4.00002\n" "checkpoint2_time_us = 3.7\n"    "*reached 3.7 us at the 4.0 us checkpoint*"
-        "tail_end_us = 4\n"              ""                                "*tail_end_us missing*"
-        "tail_end_us = 4\n"              "tail_end_us = 3.5\n"             "*ended at '3.5' us*"
-        "tail_end_us = 4\n"              "tail_end_us = 3\n"               "*ended at 3 us but measured checkpoint 2*"
+        "checkpoint2_time_us = 3.00002\n" ""                               "*checkpoint2_time_us missing*"
+        "checkpoint2_time_us = 3.00002\n" "checkpoint2_time_us = 2.7\n"    "*reached 2.7 us at the 3.0 us checkpoint*"
+        "tail_end_us = 3\n"              ""                                "*tail_end_us missing*"
+        "tail_end_us = 3\n"              "tail_end_us = 2.5\n"             "*ended at '2.5' us*"
+        "tail_end_us = 3\n"              "tail_end_us = 2\n"               "*ended at 2 us but measured checkpoint 2*"
         "checkpoint2_late1_ua = 10.1\n"  "checkpoint2_late1_ua = 0\n"      "*output 1: last microsecond averages zero*"
     } {
         set text [string map [list $from $to] $good]
         if {$text eq $good} {
             error "'[string trim $from]' is not in the test log"
         }
-        expect_error $pattern {core::tail_outputs run $text 5e-6}
+        expect_error $pattern {core::tail_outputs run $text 4e-6}
     }
 }
 
@@ -265,13 +266,13 @@ check "ngspice ends a run at the first checkpoint where every output settles" {
     expect_equal [dict get $found points] [dict get $plain points]
 }
 
-# Output 3 steps by 0.08% every microsecond, up and down, as a run whose
-# means wander at too coarse a step, or settles with tau 2.5 us; the
-# others settle by 4 us
+# Output 3 rises with tau 0.1 us and steps by 0.08% every microsecond, up
+# and down, as a run whose means wander at too coarse a step, or settles
+# with tau 2.5 us; the others settle by 4 us
 proc wander_run {name wander {slow 0}} {
     set deck "* an output that wanders\n$core::elapsed\n"
     foreach out {0 1 2 3} {
-        set tau [expr {$slow && $out == 3 ? "2.5u" : "0.3u"}]
+        set tau [expr {$out != 3 ? "0.3u" : ($slow ? "2.5u" : "0.1u")}]
         append deck "B$out 0 N$out I = 10u * (1 - 0.05 * exp(-time / $tau))"
         if {$out == 3 && !$slow} {
             append deck " + 4n * sgn(sin(3.14159265 * time / 1u))"
@@ -285,7 +286,7 @@ proc wander_run {name wander {slow 0}} {
     spice::run $folder $name $deck {tail_end_us tail_wander}
 }
 
-check "a wandering run ends at the third checkpoint only where asked" {
+check "a wandering run ends at the fourth checkpoint only where asked" {
     set found [wander_run wander 1]
     expect_equal [dict get $found tail_end_us] 5
     expect_equal [dict get $found tail_wander] 1

@@ -17,6 +17,8 @@ check "a missing figure fails" {
 
 check "a garbled figure fails" {
     expect_error "*not a number*" {spice::figures "iout_ua = nan?\n" {iout_ua}}
+    expect_error "*not a number*" {spice::figures "iout_ua = nan\n" {iout_ua}}
+    expect_error "*not a number*" {spice::figures "iout_ua = -Inf\n" {iout_ua}}
 }
 
 check "a figure printed twice fails" {
