@@ -385,7 +385,7 @@ With any XSPICE device in the circuit ngspice lowers trtol from 7 to 1. On a mic
 6 Design failures, linear array and per-sample fit
 ==================================================
 
-The third core keeps the error amplifier, mirror tree, comparator and level shifters of the second. Its array is redrawn from identical cells, its clock generator is rebuilt with fewer devices, and the trimmed, drift and duty rows take their code from the model fitted for each corner and mismatch sample. Each failure below was met on the way, with its cause and its fix.
+The third core keeps the error amplifier, mirror tree, comparator and level shifters of the second. Its array is redrawn from identical cells, its clock generator is rebuilt with fewer devices, and the trimmed rows take their code from the model fitted for each corner and mismatch sample (the drift and duty rows from runs without a clock since section 6.6). Each failure below was met on the way, with its cause and its fix.
 
 6.1 Cost of a clocked microsecond and the group size
 ----------------------------------------------------
@@ -467,7 +467,7 @@ The handover now moves 0.018 to 0.027 ns over temperature and AVDD and the groun
 
 **Model slope across the code range.** With the gain fitted at code 64, the trim bench at slow_cold picked code 26, where the transistors read 9.917 uA (-0.84%) and the model 9.980 uA, 0.64% apart against the 0.5% of the specification (commit 2cad793). At tt (code 58) and fast_hot (code 95) the model read +0.09% and -0.31% from the transistors. Over those 38 codes the transistors behave as if the array's fixed part were about 78 fF smaller than its AC value, and the cause was not found. The gain run is now made at the code whose model current, at the assumed clocked-to-averaged ratio, lies nearest 10 uA. The same three corners then picked codes 58, 28 and 94 (gain runs at 58, 26 and 98), with output 0 at +0.06%, +0.13% and +0.004% and the model at -0.0003%, -0.04% and -0.14% from the transistors, and the search ended on the best code at each (commit 15decb3). Where the search lands on the gain run's code, that run stands for the picked code's run, and the model then meets the transistors by construction (section 6.5).
 
-**Checkpoints.** Every settled clocked run checks its four outputs at 3 us (4 us in the whole run on commit 44a9196) and each whole microsecond after, and ends at the first checkpoint where the means of the two microseconds before it agree within 0.02%. The stops watch a ramp node, because a stop on time adds a breakpoint that moved the 5 to 6 us mean of the tt main run by 0.037%. ngspice applies the ``.ic`` lines of the clocked start again at each resume, which moved that mean by 0.012% at tt and not at all at fast_hot.
+**Checkpoints.** Every settled clocked run checks its four outputs at 2 us (4 us in the whole run on commit 44a9196, 3 us up to commit 39048ad, section 6.6) and each whole microsecond after, and ends at the first checkpoint where the means of the two microseconds before it agree within 0.02%. The stops watch a ramp node, because a stop on time adds a breakpoint that moved the 5 to 6 us mean of the tt main run by 0.037%. ngspice applies the ``.ic`` lines of the clocked start again at each resume, which moved that mean by 0.012% at tt and not at all at fast_hot.
 
 **Clock generator half on at the averaged point.** The whole run on commit acde4a7 lost mismatch sample 4 at tt. Its averaged operating point left bank B's series phase at 0.68 V beside both grounding phases high, a DC path from node A through bank B that ran the tree at 27 uA, so the gain run started 18% high and was still unsettled at 10 us. With the clock stopped the same state held IOUT0 at 1.37 V in the offset deck, so the bisection around a 0.5 V source never crossed the trip point. The short run now holds only the clock generator's own nodes at their power-down values and lets its initial operating point solve every other node, and the offset bisection is centred where the pin sits at VREF after a first trial measures the pin's shift.
 
@@ -533,3 +533,63 @@ The whole run of ``.ci/run`` on a clean clone of commit 711d3cb with an empty HO
      - 2.4
 
 Of the 68 settled clocked runs, 23 ended at the 3 us checkpoint, 16 at 4 us, 20 at 5 us, 5 at 6 us and 4 at 7 or 8 us, and four runs at ff were rerun at 0.125 ns (three gain runs and the drift bench's condition at -40 C and 1.98 V). The wake runs ended at 10 to 18 us and the start-up runs at 16 to 23 us (start) and 35 to 38 us (start_late). The budget of 100 CPU minutes is not met. The trim, drift, main and active benches hold those 68 runs and 16 offset bisections of the whole core, and the wake and start-up runs about 170 us of clocked core more beside the late-clock runs' 75 us without a clock, which at the 12 to 16 CPU seconds that a clocked microsecond costs on this machine under load leaves no room for 100 minutes without fewer runs. No row's coverage was cut to reach it.
+
+6.6 Drift time-out and cost on a slower machine
+-----------------------------------------------
+
+**Drift run past its time limit.** The CI run on commit 39048ad failed its spec check after 86 minutes: the drift bench at fast_hot, which held the fit, seven drift runs and five duty runs, ran past its 60-minute limit. The same run on a clean clone of that commit took 3,531 s there and 466 CPU minutes in all (27,717 s user and 247 s system), against 148.8 on commit 711d3cb with the same design. The machine itself had slowed. The 1 us clocked deck of the main bench at tt took 29 CPU seconds alone early in this session and 56 seconds alone an hour later, and six copies side by side took 53 to 61 seconds each. CPU minutes taken at different times of day therefore differ by up to a factor of two for the same work.
+
+**Runs without a clock choose the held code.** The drift and duty rows need a code chosen at 27 C and 1.8 V, not the trimmed code itself. Both benches now take the code nearest 10 uA from the array's AC runs and the averaged loop at 27 C and 1.8 V (the gain run's code), which drops the comparator bisection and the clocked gain run from each. At fast_hot that had cost a 6 us gain run and its 4 us rerun at 0.125 ns. The duty runs moved into a bench of their own (``duty``, figure duty.shift_pct), so no single run holds twelve settled runs. At tt the held code was 58, the trimmed code, and the drift ranged from -0.187 to +0.472% (``signoff sim`` of the drift bench at tt, on the working tree that became commit 0ce8210).
+
+**Averaged resistor's own draw.** In the ten-sample run on commit 39048ad the gain runs ended at 3 to 7 us, while the runs at the picked code, started with each sample's measured ratio, ended at 3 us. The clocked-to-averaged ratio read 1.0266 to 1.0391 over the samples against 1.0290 at tt. The kit resistor of the averaged start takes its own mismatch draw, and with the value that the averaged operating point reads (node A over the body's current) the ratios of samples 4, 5, 9 and 10 fell to 1.0274 to 1.0294. The start now corrects the resistor's length once where it reads more than 0.03% off. Gain runs of samples 1 and 2 then ended at 3 us instead of 5 and 4 us, with the trimmed output at +0.0762 and -0.1129% against +0.0753 and -0.1124% before.
+
+**Start ratio by process.** The gain run's ratio at 27 C and 1.8 V read 1.019 on ss and 1.041 on ff, so a start with the typical 1.029 was 1% off at slow_cold and took 8 us. Starts take the ratio of their process where signoff names it. The gain runs at slow_cold and fast_hot then ended at 3 and 4 us, with no rerun at 0.125 ns at fast_hot, and the trimmed outputs read +0.0893 and -0.0111% (``signoff sim`` of the trim bench on the working tree that became commit 0ce8210, before the first checkpoint moved to 2 us).
+
+**First checkpoint at 2 us.** With starts this close, the means of the first two microseconds already agree within 0.02% in most runs (tt main deck from its clocked start: 10.24502 and 10.24561 uA, final 10.2464 uA), so every settled run now checks first at 2 us. With the wander rule still applied from the third checkpoint, now 4 us, three of the first six drift runs at fast_hot went to 0.125 ns while their loop still settled, so the wander rule now starts at the fourth checkpoint, 5 us, as before.
+
+**Offset bisection.** Each of the seven operating points of the offset deck solved the whole core from nothing by gmin stepping, some 2,500 iterations and more than half of the deck's 184 CPU seconds at tt. The first run, which finds the pin's shift, now seeds every trial's operating point with its own initial solution, and the breakpoints around the decision end at 212 ns instead of 224 ns. The offset agrees within 0.5 uV at tt, slow_cold, fast_hot and samples 1 and 7, for 51 to 70 CPU seconds instead of 144 to 211. The seed must come from that run itself: the comparator's output latch holds either state with the strobe low, and an operating point with the same nodes held by sources picked the other state at fast_hot and turned -39.3 uV into +38.7 uV. At the corners without mismatch the figure is half the 78 uV bracket either side of a trip point within 13 uV of zero, so its sign there carries no meaning.
+
+**Start-up runs in two phases.** The late-clock run stepped its first 25 us, with no clock at all, at 0.25 ns. Both start-up benches are now one command bench (``benches/start.tcl``) that runs the ramp at a coarse step up to the handover, writes every node voltage, and continues from that state at 0.25 ns. Without a clock the late case steps at 2 ns, where the idle current lay within 0.15% and every node at 25 us within 0.2 mV of the 0.25 ns run at tt and slow_cold (10 ns read the idle current 0.5% low at slow_cold). The ramp case steps at 1 ns with the clock running, and the 6 us at 0.25 ns before its first checkpoint settle out what the coarse step leaves: the settled outputs agreed within 0.03% with the single 0.25 ns run at all three corners and ended at the same checkpoint. The late-clock run at tt took 419 CPU seconds instead of 1,183, and the ramp run 390 to 493 instead of 796.
+
+**Tried without a gain.** ngspice's device bypass took 19% off a clocked microsecond but made the microsecond means of the tt main deck scatter by nearly 0.4%. Gear integration with steps up to 1 ns took as much time as trapezoidal steps at 0.25 ns, because the clock generator's edges hold the step down either way, and read 0.09 to 0.14% above a 0.1 ns trapezoidal run, against 0.27% below it for 0.25 ns trapezoidal steps.
+
+The whole run of ``.ci/run`` on a clean clone of commit 0ce8210 with an empty HOME ended SIGNOFF PASS for both configurations in 62.6 minutes and 350.5 CPU minutes (20,813 s of user and 217 s of system time), against 466 CPU minutes for the run on commit 39048ad on the same machine. The 100 CPU-minute budget is still missed, by a factor of 3.5. The table gives the split by bench from the first and last file times of each run folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes
+   * - drift (reference, four conditions, temperature box)
+     - 3
+     - 79.4
+   * - trim (fit and picked code)
+     - 13
+     - 68.5
+   * - wake (two output voltages)
+     - 6
+     - 64.1
+   * - duty
+     - 3
+     - 34.9
+   * - start
+     - 3
+     - 30.6
+   * - start_late
+     - 3
+     - 25.8
+   * - supply
+     - 3
+     - 13.3
+   * - main
+     - 3
+     - 11.1
+   * - offset (comparator alone)
+     - 90
+     - 5.9
+   * - flow, pd, active, match, logic, stab
+     - 42
+     - 10.6
+
+Of the 62 settled clocked runs, 10 ended at the 2 us checkpoint, 19 at 3 us, 14 at 4 us, 17 at 5 us and 2 at 6 us, and no run went to 0.125 ns. The longest bench run, drift at fast_hot, took 31 minutes against its 60-minute limit. The wake benches, unchanged since commit 711d3cb, held 82 us of clocked core and took 64.1 minutes, against 86 us and 17.5 minutes in the run on that commit, which measures the machine rather than the benches. To reach 100 CPU minutes at this machine's speed, the clocked microseconds of the sign-off would have to fall by about two thirds again, which no change above comes near without fewer runs, and no row's coverage was cut.
