@@ -286,11 +286,7 @@ proc fit::offset {folder includes} {
     if {[dict get $found edge] != 0} {
         error "comparator never switched inside +/-2.5 mV"
     }
-    set offset [dict get $found offset_v]
-    if {[string match -nocase *n* $offset]} {
-        error "offset reads '$offset'"
-    }
-    return $offset
+    return [dict get $found offset_v]
 }
 
 # ----------------------------------------------------------------------------

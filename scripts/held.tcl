@@ -56,6 +56,7 @@ proc held::outputs {name temp conditions settings} {
     set found [core::settled_outputs $held::folder $name $conditions $held::netlist \
         [dict merge [list word $held::code half 1] $settings] $core::length "" "" {} $used]
     set ratio [expr {$used * [dict get $found iout0_ua] / [core::averaged_ua $held::folder $name]}]
+    # unset first, so that the dict's last entry is the latest run's
     dict unset held::scales [expr {double($temp)}]
     dict set held::scales [expr {double($temp)}] $ratio
     return [lmap out {0 1 2 3} {dict get $found iout${out}_ua}]

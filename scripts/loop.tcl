@@ -174,6 +174,14 @@ set loop::first_edge 46n
 # Averaged resistor's error left uncorrected, a tenth of a trim step
 set loop::resistor_tolerance 3e-4
 
+# The core's netlist with the averaged resistor of the given length, written
+# to path
+proc loop::write_averaged {path coreFile length} {
+    set handle [open $path w]
+    puts $handle [averaged::with_resistor [spice::file_text $coreFile] $length]
+    close $handle
+}
+
 # .ic lines for a clocked start, from the core with the averaged resistor
 # of the given length joined at node A. Its operating point names the nodes,
 # and a short run with the clock generator held at power-down gives their
@@ -189,9 +197,7 @@ set loop::resistor_tolerance 3e-4
 # once by the value that the averaged operating point reads.
 proc loop::settled_start {folder name includes coreFile parameters fixture length parts {probe ""} {target ""}} {
     set averaged [file join $folder ${name}_core.spice]
-    set handle [open $averaged w]
-    puts $handle [averaged::with_resistor [spice::file_text $coreFile] $length]
-    close $handle
+    loop::write_averaged $averaged $coreFile $length
     set control "op\nprint all\nlet done = 1\necho \"done = \$&done\"\n$probe"
 
     spice::run $folder ${name}_down [loop::core_deck "power-down operating point" \
@@ -206,10 +212,8 @@ proc loop::settled_start {folder name includes coreFile parameters fixture lengt
         set actual [averaged::read_resistance [averaged::node_value $up xdut.a] \
             [dict get $found averaged_a]]
         if {abs($actual / $target - 1.0) > $loop::resistor_tolerance} {
-            set handle [open $averaged w]
-            puts $handle [averaged::with_resistor [spice::file_text $coreFile] \
-                [averaged::corrected_length $length $target $actual]]
-            close $handle
+            loop::write_averaged $averaged $coreFile \
+                [averaged::corrected_length $length $target $actual]
             spice::run $folder ${name}_up [loop::core_deck "averaged operating point, length corrected" \
                 $includes $averaged $parameters $fixture "" $upControl] {done averaged_a}
             set up [spice::file_text [file join $folder ${name}_up.log]]
